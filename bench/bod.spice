@@ -1,0 +1,32 @@
+hairline-vref bod: power-good trips on a slow supply ramp up and down
+* ------------------------------------------------------------------------------
+* bod.spice : 0 to 1.32 V and back to 0 V at 20 mV/ms
+* ------------------------------------------------------------------------------
+
+* ---- Include -----------------------------------------------------------------
+.include ../spice/hairline_vref.spice
+
+* ---- Supply ------------------------------------------------------------------
+* The ramp rate is fixed at 20 mV/ms, so the comparator's delay adds under a
+* millivolt to each trip.
+Vsupply   supply    0         pwl(0 0 66m 1.32 132m 0)
+Rsupply   supply    vdd       10
+
+* ---- DUT and loads -----------------------------------------------------------
+xdut      vdd       0         vref      pg        hairline_vref
+xload     vref      0         cap_cmim  w=57.7u   l=57.7u   m=1
+xpgload   pg_sense  pg        vdd       0         sg13g2_inv_1
+
+* ---- Options -----------------------------------------------------------------
+.option method=gear reltol=1e-4
+.save v(vdd) v(vref) v(pg)
+
+* ---- Control -----------------------------------------------------------------
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+tran 20u 132m 0 50u
+wrdata bod.txt v(vdd) v(pg) v(vref)
+.endc
+.end

@@ -1,0 +1,31 @@
+hairline-vref line: output over the supply range, whole circuit
+* ------------------------------------------------------------------------------
+* line.spice : line sensitivity over 1.08 to 1.32 V
+* ------------------------------------------------------------------------------
+
+* ---- Include -----------------------------------------------------------------
+.include ../spice/hairline_vref.spice
+
+* ---- Supply ------------------------------------------------------------------
+Vsupply   supply    0         {vdd}
+Rsupply   supply    vdd       10
+
+* ---- DUT and loads -----------------------------------------------------------
+xdut      vdd       0         vref      pg        hairline_vref
+xload     vref      0         cap_cmim  w=57.7u   l=57.7u   m=1
+xpgload   pg_sense  pg        vdd       0         sg13g2_inv_1
+
+* ---- Operating point ---------------------------------------------------------
+* The nodesets steer the solver away from the core's zero-current state.
+.nodeset v(xdut.vrefc)=0.35 v(vref)=0.35 v(xdut.kick)={vdd-0.55} v(xdut.vbp)={vdd-0.28}
+.option reltol=1e-4
+
+* ---- Control -----------------------------------------------------------------
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+dc vsupply 1.08 1.32 0.01
+wrdata line.txt v(vref)
+.endc
+.end

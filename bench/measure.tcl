@@ -1,0 +1,491 @@
+# ------------------------------------------------------------------------------
+# measure.tcl : figures from the benches' wrdata tables
+# ------------------------------------------------------------------------------
+#
+# Sourced by the tests, or run after a bench as
+#   tclsh bench/measure.tcl BENCH
+# which reads the table that the deck wrote in $SIGNOFF_DIR and prints
+# "name = number" lines. Any missing, short or garbled input is an error,
+# and an error exits non-zero so that the run fails.
+
+namespace eval measure {}
+
+# ---- Tables -------------------------------------------------------------------
+
+# A wrdata table written with wr_vecnames and wr_singlescale: one header line of
+# names, then rows of numbers. Returns a dict of column name to list.
+proc measure::read_table {path} {
+    if {![file readable $path]} {
+        error "no table $path"
+    }
+    set handle [open $path r]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    if {[llength $lines] < 2} {
+        error "table $path has no data"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set columns [dict create]
+    foreach name $names {
+        dict set columns $name {}
+    }
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != [llength $names]} {
+            error "table $path line [expr {$row + 1}] has [llength $values] values, expected [llength $names]"
+        }
+        foreach name $names value $values {
+            if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+                error "table $path line [expr {$row + 1}] holds '$value'"
+            }
+            dict lappend columns $name $value
+        }
+        incr row
+    }
+    return $columns
+}
+
+proc measure::column {table name} {
+    if {![dict exists $table $name]} {
+        error "no column $name (have [dict keys $table])"
+    }
+    return [dict get $table $name]
+}
+
+# ---- Basic reductions ---------------------------------------------------------
+
+proc measure::maximum {values} {
+    if {[llength $values] == 0} { error "maximum of nothing" }
+    return [tcl::mathfunc::max {*}$values]
+}
+
+proc measure::minimum {values} {
+    if {[llength $values] == 0} { error "minimum of nothing" }
+    return [tcl::mathfunc::min {*}$values]
+}
+
+proc measure::mean {values} {
+    if {[llength $values] == 0} { error "mean of nothing" }
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+# Time-weighted mean of v over [t0, t1], trapezoidal, for uneven time steps.
+proc measure::window_mean {times values t0 t1} {
+    set area 0.0
+    set span 0.0
+    set count 0
+    for {set i 1} {$i < [llength $times]} {incr i} {
+        set ta [lindex $times [expr {$i - 1}]]
+        set tb [lindex $times $i]
+        if {$tb <= $t0 || $ta >= $t1 || $tb <= $ta} { continue }
+        set va [lindex $values [expr {$i - 1}]]
+        set vb [lindex $values $i]
+        set lo [expr {max($ta, $t0)}]
+        set hi [expr {min($tb, $t1)}]
+        set vlo [expr {$va + ($vb - $va) * ($lo - $ta) / ($tb - $ta)}]
+        set vhi [expr {$va + ($vb - $va) * ($hi - $ta) / ($tb - $ta)}]
+        set area [expr {$area + 0.5 * ($vlo + $vhi) * ($hi - $lo)}]
+        set span [expr {$span + $hi - $lo}]
+        incr count
+    }
+    if {$count == 0 || $span <= 0} {
+        error "no samples between $t0 and $t1"
+    }
+    return [expr {$area / $span}]
+}
+
+# Samples of v where t lies in [t0, t1].
+proc measure::window {times values t0 t1} {
+    set picked {}
+    foreach t $times v $values {
+        if {$t >= $t0 && $t <= $t1} { lappend picked $v }
+    }
+    if {[llength $picked] == 0} {
+        error "no samples between $t0 and $t1"
+    }
+    return $picked
+}
+
+# Linear interpolation of y at x, x rising.
+proc measure::value_at {xs ys x} {
+    set n [llength $xs]
+    if {$n < 2} { error "too few points" }
+    if {$x < [lindex $xs 0] || $x > [lindex $xs end]} {
+        error "$x outside [lindex $xs 0] to [lindex $xs end]"
+    }
+    for {set i 1} {$i < $n} {incr i} {
+        set xb [lindex $xs $i]
+        if {$xb >= $x} {
+            set xa [lindex $xs [expr {$i - 1}]]
+            set ya [lindex $ys [expr {$i - 1}]]
+            set yb [lindex $ys $i]
+            if {$xb == $xa} { return $yb }
+            return [expr {$ya + ($yb - $ya) * ($x - $xa) / ($xb - $xa)}]
+        }
+    }
+    return [lindex $ys end]
+}
+
+# Interpolation in log frequency, for AC tables.
+proc measure::value_at_log {frequencies ys frequency} {
+    set logs {}
+    foreach f $frequencies {
+        if {$f <= 0} { error "frequency $f is not positive" }
+        lappend logs [expr {log10($f)}]
+    }
+    return [value_at $logs $ys [expr {log10($frequency)}]]
+}
+
+# ---- Figures of the specification ---------------------------------------------
+
+# Box method: (max - min) / mean over the span of x, in ppm per unit of x.
+proc measure::box_ppm {xs values} {
+    set span [expr {[maximum $xs] - [minimum $xs]}]
+    if {$span <= 0} { error "sweep has no span" }
+    set average [mean $values]
+    if {$average <= 0} { error "mean output $average is not positive" }
+    return [expr {([maximum $values] - [minimum $values]) / $average / $span * 1e6}]
+}
+
+# Line sensitivity in percent per volt, by the same box.
+proc measure::line_pct_per_volt {supplies values} {
+    return [expr {[box_ppm $supplies $values] * 1e-4}]
+}
+
+# Crossings of v through a threshold, by linear interpolation. The threshold is
+# a number or a list of one per sample. Returns a list of {time rise|fall}.
+proc measure::crossings {times values threshold} {
+    set n [llength $times]
+    if {$n != [llength $values]} { error "times and values differ in length" }
+    if {[llength $threshold] == 1} {
+        set levels [lrepeat $n $threshold]
+    } else {
+        set levels $threshold
+    }
+    set found {}
+    set state [expr {[lindex $values 0] > [lindex $levels 0]}]
+    for {set i 1} {$i < $n} {incr i} {
+        set now [expr {[lindex $values $i] > [lindex $levels $i]}]
+        if {$now != $state} {
+            set ta [lindex $times [expr {$i - 1}]]
+            set tb [lindex $times $i]
+            set da [expr {[lindex $values [expr {$i - 1}]] - [lindex $levels [expr {$i - 1}]]}]
+            set db [expr {[lindex $values $i] - [lindex $levels $i]}]
+            set t [expr {$da == $db ? $tb : $ta + ($tb - $ta) * $da / ($da - $db)}]
+            lappend found [list $t [expr {$now ? "rise" : "fall"}]]
+            set state $now
+        }
+    }
+    return $found
+}
+
+proc measure::count_edges {edges direction} {
+    set count 0
+    foreach edge $edges {
+        if {[lindex $edge 1] eq $direction} { incr count }
+    }
+    return $count
+}
+
+proc measure::first_edge {edges direction} {
+    foreach edge $edges {
+        if {[lindex $edge 1] eq $direction} { return [lindex $edge 0] }
+    }
+    error "no $direction edge"
+}
+
+# Settling time: the last moment |v - final| exceeds tolerance * |final|,
+# taken from t0. The run is refused when v still moves by more than drift over
+# [drift_from, end], so a run that has not settled can never pass.
+proc measure::settle_time {times values t0 final tolerance drift drift_from} {
+    set tail [window $times $values $drift_from [lindex $times end]]
+    set moved [expr {[maximum $tail] - [minimum $tail]}]
+    if {$moved > $drift} {
+        error "still drifting: [format %.3g $moved] V after $drift_from s"
+    }
+    set band [expr {$tolerance * abs($final)}]
+    set last $t0
+    set previous_t [lindex $times 0]
+    set previous_out [expr {abs([lindex $values 0] - $final) > $band}]
+    foreach t $times v $values {
+        set out [expr {abs($v - $final) > $band}]
+        if {$out} {
+            set last $t
+        } elseif {$previous_out && $t > $previous_t} {
+            # entered the band between the two samples
+            set last $previous_t
+        }
+        set previous_t $t
+        set previous_out $out
+    }
+    return [expr {max(0.0, $last - $t0)}]
+}
+
+# Largest v/reference from the start until the stop time.
+proc measure::largest_before {times values stop} {
+    set picked [window $times $values [lindex $times 0] $stop]
+    return [maximum $picked]
+}
+
+# Phase margin of a unity-feedback loop from its closed-loop response H,
+# given as real and imaginary parts: T = H / (1 - H). Returns the margin in
+# degrees at the first unity crossing of |T| and the crossing frequency.
+proc measure::phase_margin {frequencies real_parts imaginary_parts} {
+    set magnitudes {}
+    set phases {}
+    set unwrap 0.0
+    set previous {}
+    foreach re $real_parts im $imaginary_parts {
+        set dre [expr {1.0 - $re}]
+        set dim [expr {-$im}]
+        set den [expr {$dre * $dre + $dim * $dim}]
+        if {$den == 0} { error "closed-loop gain of exactly one" }
+        set tre [expr {($re * $dre + $im * $dim) / $den}]
+        set tim [expr {($im * $dre - $re * $dim) / $den}]
+        lappend magnitudes [expr {hypot($tre, $tim)}]
+        set phase [expr {atan2($tim, $tre) * 180.0 / acos(-1)}]
+        if {$previous ne {}} {
+            while {$phase + $unwrap - $previous > 180} { set unwrap [expr {$unwrap - 360}] }
+            while {$phase + $unwrap - $previous < -180} { set unwrap [expr {$unwrap + 360}] }
+        }
+        set previous [expr {$phase + $unwrap}]
+        lappend phases $previous
+    }
+    if {[lindex $magnitudes 0] <= 1} {
+        error "loop gain below one at the lowest frequency"
+    }
+    for {set i 1} {$i < [llength $magnitudes]} {incr i} {
+        set ma [lindex $magnitudes [expr {$i - 1}]]
+        set mb [lindex $magnitudes $i]
+        if {$ma > 1 && $mb <= 1} {
+            set fa [expr {log10([lindex $frequencies [expr {$i - 1}]])}]
+            set fb [expr {log10([lindex $frequencies $i])}]
+            set share [expr {(0 - log10($ma)) / (log10($mb) - log10($ma))}]
+            set phase [expr {[lindex $phases [expr {$i - 1}]] + $share * ([lindex $phases $i] - [lindex $phases [expr {$i - 1}]])}]
+            set crossing [expr {10 ** ($fa + $share * ($fb - $fa))}]
+            # phases near zero at low frequency; margin is the distance from -180
+            return [list [expr {180.0 + $phase}] $crossing]
+        }
+    }
+    error "loop gain never falls below one"
+}
+
+# ---- Bench reports ------------------------------------------------------------
+
+proc measure::say {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+# High for a logic net: above half the instantaneous supply.
+proc measure::logic_levels {supplies} {
+    set levels {}
+    foreach s $supplies {
+        lappend levels [expr {0.5 * $s}]
+    }
+    return $levels
+}
+
+proc measure::report_top {folder} {
+    set table [read_table [file join $folder top.txt]]
+    set times [column $table time]
+    set supply [column $table v(vdd)]
+    set vref [column $table v(vref)]
+    set pg [column $table v(pg)]
+    set active [column $table v(xdut.su_active)]
+    set end [lindex $times end]
+    set final_supply [window_mean $times $supply [expr {$end - 1e-3}] $end]
+
+    # start-up active: above half the supply once the supply passes 0.3 V
+    set release {}
+    set seen_high 0
+    foreach t $times s $supply a $active {
+        if {$s < 0.3} { continue }
+        if {$a > 0.5 * $s} {
+            set seen_high 1
+        } elseif {$seen_high} {
+            set release $t
+            break
+        }
+    }
+    if {$release eq {}} {
+        error "SU_ACTIVE never fell"
+    }
+    say vref_v [window_mean $times $vref [expr {$end - 5e-3}] $end]
+    say pg_startup_frac [expr {[largest_before $times $pg $release] / $final_supply}]
+    say pg_final_frac [expr {[window_mean $times $pg [expr {$end - 1e-3}] $end] / $final_supply}]
+    say release_ms [expr {$release * 1e3}]
+}
+
+proc measure::report_current {folder} {
+    set table [read_table [file join $folder current.txt]]
+    set times [column $table time]
+    set current [column $table i(vsupply)]
+    set end [lindex $times end]
+    # the source current is negative when it delivers
+    say itotal_na [expr {-1e9 * [window_mean $times $current [expr {$end - 5e-3}] $end]}]
+}
+
+proc measure::report_tc {folder} {
+    set table [read_table [file join $folder tc.txt]]
+    set temperatures [column $table temp-sweep]
+    set vref [column $table v(vref)]
+    say tc_ppm [box_ppm $temperatures $vref]
+    say vmax_v [maximum $vref]
+}
+
+proc measure::report_line {folder} {
+    set table [read_table [file join $folder line.txt]]
+    set supplies [column $table v-sweep]
+    set vref [column $table v(vref)]
+    say ls_pct_v [line_pct_per_volt $supplies $vref]
+}
+
+proc measure::report_psrr {folder} {
+    set table [read_table [file join $folder psrr.txt]]
+    set frequencies [column $table frequency]
+    set gain_db [column $table gain_db]
+    say psrr_100hz_db [expr {-[value_at_log $frequencies $gain_db 100]}]
+    say psrr_1mhz_db [expr {-[value_at_log $frequencies $gain_db 1e6]}]
+}
+
+proc measure::report_startup {folder} {
+    set table [read_table [file join $folder startup.txt]]
+    set times [column $table time]
+    set vref [column $table v(vref)]
+    set final [window_mean $times $vref 35e-3 40e-3]
+    say settle_ms [expr {1e3 * [settle_time $times $vref 0 $final 0.01 0.7e-3 30e-3]}]
+}
+
+# Supply ramp up and back down: trips at a fixed 0.54 V on PG, every edge
+# counted, PG held below half the supply from 0.3 V to each trip.
+proc measure::report_bod {folder} {
+    set table [read_table [file join $folder bod.txt]]
+    set times [column $table time]
+    set supply [column $table v(vdd)]
+    set pg [column $table v(pg)]
+    set vref [column $table v(vref)]
+    set edges [crossings $times $pg 0.54]
+    set rise_time [first_edge $edges rise]
+    set fall_time [first_edge $edges fall]
+    if {$fall_time < $rise_time} {
+        error "PG fell before it first rose"
+    }
+    set trip_rise [value_at $times $supply $rise_time]
+    set trip_fall [value_at $times $supply $fall_time]
+    set peak_time [lindex $times [lsearch -exact $supply [maximum $supply]]]
+
+    # PG as a share of the supply outside the powered window
+    set share 0.0
+    foreach t $times s $supply p $pg {
+        if {$s < 0.3} { continue }
+        if {$t < $rise_time || $t > $fall_time} {
+            set share [expr {max($share, $p / $s)}]
+        }
+    }
+
+    # the buffer's hold at the falling trip, against its value at 1.2 V going down
+    set held {}
+    foreach t $times s $supply {
+        if {$t > $peak_time && $s <= 1.2} { set held $t; break }
+    }
+    if {$held eq {}} { error "supply never came down through 1.2 V" }
+    set vref_high [value_at $times $vref $held]
+    set vref_trip [value_at $times $vref $fall_time]
+
+    say trip_rise_v $trip_rise
+    say trip_fall_v $trip_fall
+    say hyst_mv [expr {1e3 * ($trip_rise - $trip_fall)}]
+    say rise_edges [count_edges $edges rise]
+    say fall_edges [count_edges $edges fall]
+    say pg_low_frac $share
+    say vref_err_fall_mv [expr {1e3 * abs($vref_high - $vref_trip)}]
+}
+
+# Ramp from 0 V: PG rising edges, supply at the first, and the reference's
+# distance from its final value at that moment.
+proc measure::report_ramps {folder} {
+    set table [read_table [file join $folder ramps.txt]]
+    set times [column $table time]
+    set supply [column $table v(vdd)]
+    set pg [column $table v(pg)]
+    set vref [column $table v(vref)]
+    # PG is judged only from 0.3 V of supply, where logic reads it
+    set powered_times {}
+    set powered_supply {}
+    set powered_pg {}
+    foreach t $times s $supply p $pg {
+        if {$s < 0.3} { continue }
+        lappend powered_times $t
+        lappend powered_supply $s
+        lappend powered_pg $p
+    }
+    if {[llength $powered_times] < 2} { error "supply never reached 0.3 V" }
+    set edges [crossings $powered_times $powered_pg [logic_levels $powered_supply]]
+    if {[lindex $powered_pg 0] > 0.5 * [lindex $powered_supply 0]} {
+        # already high when logic starts to read it
+        set edges [linsert $edges 0 [list [lindex $powered_times 0] rise]]
+    }
+    set rises [count_edges $edges rise]
+    say rise_edges $rises
+    set end [lindex $times end]
+    if {$rises > 0} {
+        set first [first_edge $edges rise]
+        set final [window_mean $times $vref [expr {$end - 2e-3}] $end]
+        say first_edge_v [value_at $times $supply $first]
+        say vref_at_pg_mv [expr {1e3 * abs($final - [value_at $times $vref $first])}]
+    }
+}
+
+# Supply steps inside the range once settled: PG must stay high.
+proc measure::report_steps {folder} {
+    set table [read_table [file join $folder steps.txt]]
+    set times [column $table time]
+    set supply [column $table v(vdd)]
+    set pg [column $table v(pg)]
+    set share 1e9
+    foreach t $times s $supply p $pg {
+        if {$t >= 24e-3} { set share [expr {min($share, $p / $s)}] }
+    }
+    if {$share == 1e9} { error "no samples after 24 ms" }
+    say pg_min_frac $share
+}
+
+# Operating point of core and buffer; the zero-current state is refused.
+proc measure::report_mismatch {folder} {
+    set table [read_table [file join $folder mismatch.txt]]
+    set current [lindex [column $table branch] 0]
+    if {$current < 1e-12} {
+        error "core current [format %.3g $current] A: zero state"
+    }
+    say vref_v [lindex [column $table v(vref)] 0]
+}
+
+proc measure::report_stability {folder} {
+    set table [read_table [file join $folder stability.txt]]
+    lassign [phase_margin [column $table frequency] [column $table h_re] [column $table h_im]] margin crossing
+    say pm_deg $margin
+    say ugf_hz $crossing
+}
+
+# ---- Command line -------------------------------------------------------------
+
+if {[info exists argv0] && [file tail $argv0] eq "measure.tcl"} {
+    if {[llength $argv] != 1} {
+        puts stderr "usage: tclsh bench/measure.tcl BENCH"
+        exit 2
+    }
+    if {![info exists env(SIGNOFF_DIR)]} {
+        puts stderr "SIGNOFF_DIR is not set"
+        exit 2
+    }
+    set bench [lindex $argv 0]
+    if {[info commands measure::report_$bench] eq {}} {
+        puts stderr "no report for bench $bench"
+        exit 2
+    }
+    if {[catch {measure::report_$bench $env(SIGNOFF_DIR)} message]} {
+        puts stderr "measure $bench: $message"
+        exit 1
+    }
+}

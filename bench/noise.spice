@@ -1,0 +1,31 @@
+hairline-vref noise: output noise 0.1 to 10 Hz, whole circuit
+* ------------------------------------------------------------------------------
+* noise.spice : integrated output noise estimated from .noise
+* ------------------------------------------------------------------------------
+
+* ---- Include -----------------------------------------------------------------
+.include ../spice/hairline_vref.spice
+
+* ---- Supply ------------------------------------------------------------------
+Vsupply   supply    0         dc {vdd} ac 1
+Rsupply   supply    vdd       10
+
+* ---- DUT and loads -----------------------------------------------------------
+xdut      vdd       0         vref      pg        hairline_vref
+xload     vref      0         cap_cmim  w=57.7u   l=57.7u   m=1
+xpgload   pg_sense  pg        vdd       0         sg13g2_inv_1
+
+* ---- Operating point ---------------------------------------------------------
+.nodeset v(xdut.vrefc)=0.35 v(vref)=0.35 v(xdut.kick)={vdd-0.55} v(xdut.vbp)={vdd-0.28}
+.option reltol=1e-4
+
+* ---- Control -----------------------------------------------------------------
+* The default sparse solver is kept, because KLU breaks .noise.
+.control
+set num_threads=1
+noise v(vref) vsupply dec 20 0.1 10
+setplot noise2
+let vn_uvrms = onoise_total * 1e6
+echo "vn_uvrms = $&vn_uvrms"
+.endc
+.end

@@ -1,0 +1,31 @@
+hairline-vref psrr: supply rejection of the buffered output
+* ------------------------------------------------------------------------------
+* psrr.spice : output over supply, AC, whole circuit
+* ------------------------------------------------------------------------------
+
+* ---- Include -----------------------------------------------------------------
+.include ../spice/hairline_vref.spice
+
+* ---- Supply ------------------------------------------------------------------
+Vsupply   supply    0         dc {vdd} ac 1
+Rsupply   supply    vdd       10
+
+* ---- DUT and loads -----------------------------------------------------------
+xdut      vdd       0         vref      pg        hairline_vref
+xload     vref      0         cap_cmim  w=57.7u   l=57.7u   m=1
+xpgload   pg_sense  pg        vdd       0         sg13g2_inv_1
+
+* ---- Operating point ---------------------------------------------------------
+.nodeset v(xdut.vrefc)=0.35 v(vref)=0.35 v(xdut.kick)={vdd-0.55} v(xdut.vbp)={vdd-0.28}
+.option reltol=1e-4
+
+* ---- Control -----------------------------------------------------------------
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+ac dec 20 1 10meg
+let gain_db = db(v(vref)/v(vdd))
+wrdata psrr.txt gain_db
+.endc
+.end

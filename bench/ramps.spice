@@ -1,0 +1,36 @@
+hairline-vref ramps: power-good edges on supply ramps of every speed
+* ------------------------------------------------------------------------------
+* ramps.spice : 0 V to vfinal in ramp_ms, every PG rising edge
+* ------------------------------------------------------------------------------
+
+* ---- Include -----------------------------------------------------------------
+.include ../spice/hairline_vref.spice
+
+* ---- Parameters --------------------------------------------------------------
+.param    ramp_ms = 1
+.param    vfinal  = 1.08
+.csparam  tstop   = {ramp_ms * 1e-3 + 25e-3}
+.csparam  tmax    = {min(20e-6, ramp_ms * 1e-3 / 50)}
+
+* ---- Supply ------------------------------------------------------------------
+Vsupply   supply    0         pwl(0 0 {ramp_ms * 1e-3} {vfinal})
+Rsupply   supply    vdd       10
+
+* ---- DUT and loads -----------------------------------------------------------
+xdut      vdd       0         vref      pg        hairline_vref
+xload     vref      0         cap_cmim  w=57.7u   l=57.7u   m=1
+xpgload   pg_sense  pg        vdd       0         sg13g2_inv_1
+
+* ---- Options -----------------------------------------------------------------
+.option method=gear reltol=1e-4
+.save v(vdd) v(vref) v(pg)
+
+* ---- Control -----------------------------------------------------------------
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+tran 10u $&tstop 0 $&tmax
+wrdata ramps.txt v(vdd) v(pg) v(vref)
+.endc
+.end

@@ -1,0 +1,30 @@
+hairline-vref steps: supply steps inside the range once settled
+* ------------------------------------------------------------------------------
+* steps.spice : 1.32 to 1.08 V and back in 1 us, PG must hold
+* ------------------------------------------------------------------------------
+
+* ---- Include -----------------------------------------------------------------
+.include ../spice/hairline_vref.spice
+
+* ---- Supply ------------------------------------------------------------------
+Vsupply   supply    0         pwl(0 0 10u 1.32 25m 1.32 25.001m 1.08 30m 1.08 30.001m 1.32 36m 1.32)
+Rsupply   supply    vdd       10
+
+* ---- DUT and loads -----------------------------------------------------------
+xdut      vdd       0         vref      pg        hairline_vref
+xload     vref      0         cap_cmim  w=57.7u   l=57.7u   m=1
+xpgload   pg_sense  pg        vdd       0         sg13g2_inv_1
+
+* ---- Options -----------------------------------------------------------------
+.option method=gear reltol=1e-4
+.save v(vdd) v(vref) v(pg)
+
+* ---- Control -----------------------------------------------------------------
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+tran 10u 36m 0 20u
+wrdata steps.txt v(vdd) v(pg) v(vref)
+.endc
+.end

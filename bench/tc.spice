@@ -1,0 +1,31 @@
+hairline-vref tc: output over temperature, whole circuit
+* ------------------------------------------------------------------------------
+* tc.spice : box temperature coefficient over 0 to 70 C
+* ------------------------------------------------------------------------------
+
+* ---- Include -----------------------------------------------------------------
+.include ../spice/hairline_vref.spice
+
+* ---- Supply ------------------------------------------------------------------
+Vsupply   supply    0         {vdd}
+Rsupply   supply    vdd       10
+
+* ---- DUT and loads -----------------------------------------------------------
+xdut      vdd       0         vref      pg        hairline_vref
+xload     vref      0         cap_cmim  w=57.7u   l=57.7u   m=1
+xpgload   pg_sense  pg        vdd       0         sg13g2_inv_1
+
+* ---- Operating point ---------------------------------------------------------
+* The nodesets steer the solver away from the core's zero-current state.
+.nodeset v(xdut.vrefc)=0.35 v(vref)=0.35 v(xdut.kick)={vdd-0.55} v(xdut.vbp)={vdd-0.28}
+.option reltol=1e-4
+
+* ---- Control -----------------------------------------------------------------
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+dc temp 0 70 2
+wrdata tc.txt v(vref)
+.endc
+.end

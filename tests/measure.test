@@ -1,0 +1,285 @@
+# ------------------------------------------------------------------------------
+# measure.test : known answers for the bench measurements
+# ------------------------------------------------------------------------------
+
+package require tcltest 2
+namespace import tcltest::*
+configure {*}$argv
+
+source [file join [file dirname [info script]] .. bench measure.tcl]
+
+set cases [file join [file dirname [info script]] cases]
+set scratch [makeDirectory measure_scratch]
+set env(SIGNOFF_DIR) $scratch
+
+proc near {a b tolerance} {
+    return [expr {abs($a - $b) <= $tolerance}]
+}
+
+proc write_table {name header rows} {
+    global scratch
+    set path [file join $scratch $name]
+    set handle [open $path w]
+    puts $handle $header
+    foreach row $rows { puts $handle $row }
+    close $handle
+    return $path
+}
+
+# Run one bench report on a folder and return what it printed.
+proc report {bench folder} {
+    set channel [open |[list [info nameofexecutable] [file join [file dirname [info script]] .. bench measure.tcl] $bench 2>@1] r]
+    return [read $channel]
+}
+
+# ---- Tables -------------------------------------------------------------------
+
+test table-1 {reads named columns} -body {
+    set table [measure::read_table [file join $cases table_small.txt]]
+    list [measure::column $table time] [measure::column $table v(vref)]
+} -result {{0 1e-3 2e-3} {0.1 0.2 0.3}}
+
+test table-2 {missing file fails} -body {
+    measure::read_table [file join $cases no_such_table.txt]
+} -returnCodes error -match glob -result {no table *}
+
+test table-3 {garbled value fails} -body {
+    measure::read_table [file join $cases table_garbled.txt]
+} -returnCodes error -match glob -result {*holds 'nan'*}
+
+test table-4 {short row fails} -body {
+    measure::read_table [file join $cases table_short_row.txt]
+} -returnCodes error -match glob -result {*has 1 values, expected 2*}
+
+test table-5 {missing column fails} -body {
+    measure::column [measure::read_table [file join $cases table_small.txt]] v(pg)
+} -returnCodes error -match glob -result {no column v(pg)*}
+
+test table-6 {header alone fails} -body {
+    measure::read_table [write_table header_only.txt "time v(vref)" {}]
+} -returnCodes error -match glob -result {*has no data}
+
+# ---- Box method ---------------------------------------------------------------
+
+# 0.35 V with a 7 mV parabola over 0 to 70 C: (7e-3 / mean) / 70 * 1e6
+test box-1 {box temperature coefficient of a parabola} -body {
+    set temps {}
+    set values {}
+    foreach t {0 10 20 30 35 40 50 60 70} {
+        lappend temps $t
+        lappend values [expr {0.35 + 7e-3 * (($t - 35) / 35.0) ** 2}]
+    }
+    set expected [expr {7e-3 / [measure::mean $values] / 70 * 1e6}]
+    near [measure::box_ppm $temps $values] $expected 1e-6
+} -result 1
+
+test box-2 {extremes found in either order} -body {
+    list [format %.3f [measure::box_ppm {0 70} {0.36 0.34}]] [format %.3f [measure::box_ppm {0 70} {0.34 0.36}]]
+} -result {816.327 816.327}
+
+test box-3 {zero span fails} -body {
+    measure::box_ppm {27 27} {0.35 0.351}
+} -returnCodes error -result {sweep has no span}
+
+test line-1 {line sensitivity in percent per volt} -body {
+    # 2.4 mV over 0.24 V at 0.35 V: (2.4e-3 / 0.3512) / 0.24 * 100
+    format %.4f [measure::line_pct_per_volt {1.08 1.2 1.32} {0.3500 0.3512 0.3524}]
+} -result 2.8474
+
+# ---- Means and interpolation --------------------------------------------------
+
+test mean-1 {time-weighted mean over uneven steps} -body {
+    # 0 for 1 ms then 1 for 3 ms, sampled unevenly: mean 0.75 over [0, 4 ms]
+    format %.4f [measure::window_mean {0 1e-3 1e-3 2.5e-3 4e-3} {0 0 1 1 1} 0 4e-3]
+} -result 0.7500
+
+test mean-2 {empty window fails} -body {
+    measure::window_mean {0 1 2} {1 1 1} 5 6
+} -returnCodes error -match glob -result {no samples*}
+
+test interp-1 {value between samples} -body {
+    measure::value_at {0 1 2} {0 10 30} 1.5
+} -result 20.0
+
+test interp-2 {log-frequency interpolation} -body {
+    format %.3f [measure::value_at_log {10 1000} {-40 -80} 100]
+} -result -60.000
+
+test interp-3 {outside the table fails} -body {
+    measure::value_at {0 1 2} {0 1 2} 3
+} -returnCodes error -match glob -result {3 outside*}
+
+# ---- Edges --------------------------------------------------------------------
+
+test edges-1 {rising and falling crossings at their times} -body {
+    set edges [measure::crossings {0 1 2 3 4} {0 1 1 0 0} 0.5]
+    list [measure::count_edges $edges rise] [measure::count_edges $edges fall] \
+        [measure::first_edge $edges rise] [measure::first_edge $edges fall]
+} -result {1 1 0.5 2.5}
+
+test edges-2 {a swapped edge is told apart} -body {
+    set edges [measure::crossings {0 1 2 3 4} {1 1 0 1 1} 0.5]
+    list [measure::count_edges $edges rise] [measure::count_edges $edges fall] [measure::first_edge $edges fall]
+} -result {1 1 1.5}
+
+test edges-3 {threshold that follows the supply} -body {
+    set supply {0.4 0.6 0.8 1.0}
+    set edges [measure::crossings {0 1 2 3} {0.1 0.1 0.5 0.9} [measure::logic_levels $supply]]
+    list [llength $edges] [format %.3f [lindex $edges 0 0]]
+} -result {1 1.667}
+
+test edges-4 {missing edge fails} -body {
+    measure::first_edge [measure::crossings {0 1 2} {0 0 0} 0.5] rise
+} -returnCodes error -result {no rise edge}
+
+# ---- Settling -----------------------------------------------------------------
+
+# An exponential to 0.35 V with tau = 2 ms settles to 1 % at ln(100) tau.
+test settle-1 {exponential settles at ln(100) tau} -body {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 4000} {incr i} {
+        set t [expr {$i * 1e-5}]
+        lappend times $t
+        lappend values [expr {0.35 * (1 - exp(-$t / 2e-3))}]
+    }
+    set answer [measure::settle_time $times $values 0 0.35 0.01 0.7e-3 30e-3]
+    near $answer [expr {log(100) * 2e-3}] 2e-5
+} -result 1
+
+test settle-2 {still drifting after 30 ms fails} -body {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 400} {incr i} {
+        set t [expr {$i * 1e-4}]
+        lappend times $t
+        lappend values [expr {0.35 + 0.1 * $t}]
+    }
+    measure::settle_time $times $values 0 0.354 0.01 0.7e-3 30e-3
+} -returnCodes error -match glob -result {still drifting*}
+
+test settle-3 {overshoot that leaves the band counts} -body {
+    # in the band at 1 ms, out again at 3 ms, back at 4 ms
+    set times {0 1e-3 2e-3 3e-3 4e-3 40e-3}
+    set values {0 0.35 0.35 0.37 0.35 0.35}
+    measure::settle_time $times $values 0 0.35 0.01 0.7e-3 30e-3
+} -result 0.003
+
+# ---- Largest value before a stop time -----------------------------------------
+
+test largest-1 {peak found in either order} -body {
+    list [measure::largest_before {0 1 2 3} {0.2 0.1 0.9 0.0} 2.5] \
+        [measure::largest_before {0 1 2 3} {0.1 0.2 0.0 0.9} 2.5]
+} -result {0.9 0.2}
+
+# ---- Phase margin -------------------------------------------------------------
+
+# T(s) = A0 / ((1 + s/p1)(1 + s/p2)); the follower's H = T / (1 + T).
+proc follower {frequencies a0 p1 p2} {
+    set res {}
+    set ims {}
+    foreach f $frequencies {
+        set w1 [expr {$f / $p1}]
+        set w2 [expr {$f / $p2}]
+        # denominator (1 + j w1)(1 + j w2) = (1 - w1 w2) + j (w1 + w2)
+        set dre [expr {1 - $w1 * $w2}]
+        set dim [expr {$w1 + $w2}]
+        set den [expr {$dre * $dre + $dim * $dim}]
+        set tre [expr {$a0 * $dre / $den}]
+        set tim [expr {-$a0 * $dim / $den}]
+        # H = T / (1 + T)
+        set bre [expr {1 + $tre}]
+        set bim $tim
+        set bden [expr {$bre * $bre + $bim * $bim}]
+        lappend res [expr {($tre * $bre + $tim * $bim) / $bden}]
+        lappend ims [expr {($tim * $bre - $tre * $bim) / $bden}]
+    }
+    return [list $res $ims]
+}
+
+proc exact_margin {a0 p1 p2} {
+    # solve |T| = 1 by bisection in log frequency
+    set lo 0.0
+    set hi 12.0
+    for {set i 0} {$i < 200} {incr i} {
+        set mid [expr {0.5 * ($lo + $hi)}]
+        set f [expr {10 ** $mid}]
+        set magnitude [expr {$a0 / sqrt((1 + ($f / $p1) ** 2) * (1 + ($f / $p2) ** 2))}]
+        if {$magnitude > 1} { set lo $mid } else { set hi $mid }
+    }
+    set f [expr {10 ** $lo}]
+    return [expr {180 - (atan($f / $p1) + atan($f / $p2)) * 180 / acos(-1)}]
+}
+
+test margin-1 {two-pole loop, known margin} -body {
+    set frequencies {}
+    for {set i 0} {$i <= 700} {incr i} { lappend frequencies [expr {10 ** (-1 + $i / 100.0)}] }
+    lassign [follower $frequencies 1000 10 100000] res ims
+    lassign [measure::phase_margin $frequencies $res $ims] margin crossing
+    near $margin [exact_margin 1000 10 100000] 0.2
+} -result 1
+
+test margin-2 {second pole near crossing gives a small margin} -body {
+    set frequencies {}
+    for {set i 0} {$i <= 700} {incr i} { lappend frequencies [expr {10 ** (-1 + $i / 100.0)}] }
+    lassign [follower $frequencies 1000 10 5000] res ims
+    lassign [measure::phase_margin $frequencies $res $ims] margin crossing
+    list [near $margin [exact_margin 1000 10 5000] 0.2] [expr {$margin < 45}]
+} -result {1 1}
+
+test margin-3 {loop gain under one everywhere fails} -body {
+    measure::phase_margin {1 10 100} {0.1 0.1 0.1} {0 0 0}
+} -returnCodes error -result {loop gain below one at the lowest frequency}
+
+# ---- Whole reports on written tables ------------------------------------------
+
+test report-1 {bod trips, hysteresis and edges} -body {
+    # 0 to 1.32 V and back at 20 mV/ms, PG high from 0.93 V up to 0.895 V down
+    set rows {}
+    for {set i 0} {$i <= 1320} {incr i} {
+        set t [expr {$i * 1e-4}]
+        set supply [expr {$t < 0.066 ? $t * 20 : (0.132 - $t) * 20}]
+        set high [expr {($t < 0.066 && $supply >= 0.93) || ($t >= 0.066 && $supply >= 0.895)}]
+        set pg [expr {$high ? $supply : 0.0}]
+        lappend rows "$t $supply $pg 0.35"
+    }
+    write_table bod.txt "time v(vdd) v(pg) v(vref)" $rows
+    set printed [report bod $scratch]
+    list [regexp {trip_rise_v = 0.93\d*} $printed] [regexp {hyst_mv = 3[45]\.\d+} $printed] \
+        [regexp {rise_edges = 1\n} $printed] [regexp {fall_edges = 1\n} $printed] [regexp {pg_low_frac = 0\n} $printed]
+} -result {1 1 1 1 1}
+
+test report-2 {PG returning while the core starves is caught} -body {
+    # as report-1, but PG follows the supply again below 0.5 V on the way down
+    set rows {}
+    for {set i 0} {$i <= 1320} {incr i} {
+        set t [expr {$i * 1e-4}]
+        set supply [expr {$t < 0.066 ? $t * 20 : (0.132 - $t) * 20}]
+        set high [expr {($t < 0.066 && $supply >= 0.93) || ($t >= 0.066 && ($supply >= 0.895 || $supply <= 0.5))}]
+        set pg [expr {$high ? $supply : 0.0}]
+        lappend rows "$t $supply $pg 0.35"
+    }
+    write_table bod.txt "time v(vdd) v(pg) v(vref)" $rows
+    set printed [report bod $scratch]
+    regexp {pg_low_frac = 1\n} $printed
+} -result 1
+
+test report-3 {ramp with PG following the supply from the start} -body {
+    set rows {}
+    for {set i 0} {$i <= 100} {incr i} {
+        set t [expr {$i * 1e-4}]
+        set supply [expr {min(1.08, $t * 200)}]
+        lappend rows "$t $supply $supply 0.35"
+    }
+    write_table ramps.txt "time v(vdd) v(pg) v(vref)" $rows
+    set printed [report ramps $scratch]
+    list [regexp {rise_edges = 1\n} $printed] [regexp {first_edge_v = 0.3\n} $printed]
+} -result {1 1}
+
+test report-4 {a missing table fails the run} -body {
+    file delete [file join $scratch steps.txt]
+    set code [catch {exec [info nameofexecutable] [file join [file dirname [info script]] .. bench measure.tcl] steps} message]
+    list $code [string match "*no table*" $message]
+} -result {1 1}
+
+cleanupTests
