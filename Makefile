@@ -28,7 +28,7 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
 
 # ---- Main job: typical whole-circuit run --------------------------------------
 sim: netlists
-	tclsh bench/sim.tcl
+	signoff sim signoff/hairline_vref.toml split --corner tt_1p20V_27C
 
 # ---- Tests of the project's own measurements ---------------------------------
 check-measure:

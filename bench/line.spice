@@ -14,6 +14,8 @@ Rsupply   supply    vdd       10
 xdut      vdd       0         vref      pg        hairline_vref
 xload     vref      0         cap_cmim  w=57.7u   l=57.7u   m=1
 xpgload   pg_sense  pg        vdd       0         sg13g2_inv_1
+Cpgwire   pg        0         5f
+Csense    pg_sense  0         2f
 
 * ---- Operating point ---------------------------------------------------------
 * The nodesets steer the solver away from the core's zero-current state.

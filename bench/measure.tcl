@@ -46,6 +46,16 @@ proc measure::read_table {path} {
     return $columns
 }
 
+# Columns of a bench's table into the caller's variables, as pairs of
+# column name and variable name.
+proc measure::load {path args} {
+    set table [read_table $path]
+    foreach {name variable} $args {
+        upvar 1 $variable values
+        set values [column $table $name]
+    }
+}
+
 proc measure::column {table name} {
     if {![dict exists $table $name]} {
         error "no column $name (have [dict keys $table])"
@@ -287,12 +297,8 @@ proc measure::logic_levels {supplies} {
 }
 
 proc measure::report_top {folder} {
-    set table [read_table [file join $folder top.txt]]
-    set times [column $table time]
-    set supply [column $table v(vdd)]
-    set vref [column $table v(vref)]
-    set pg [column $table v(pg)]
-    set active [column $table v(xdut.su_active)]
+    load [file join $folder top.txt] time times v(vdd) supply v(vref) vref \
+        v(pg) pg v(xdut.su_active) active
     set end [lindex $times end]
     set final_supply [window_mean $times $supply [expr {$end - 1e-3}] $end]
 
@@ -360,11 +366,7 @@ proc measure::report_startup {folder} {
 # Supply ramp up and back down: trips at a fixed 0.54 V on PG, every edge
 # counted, PG held below half the supply from 0.3 V to each trip.
 proc measure::report_bod {folder} {
-    set table [read_table [file join $folder bod.txt]]
-    set times [column $table time]
-    set supply [column $table v(vdd)]
-    set pg [column $table v(pg)]
-    set vref [column $table v(vref)]
+    load [file join $folder bod.txt] time times v(vdd) supply v(pg) pg v(vref) vref
     set edges [crossings $times $pg 0.54]
     set rise_time [first_edge $edges rise]
     set fall_time [first_edge $edges fall]
@@ -375,11 +377,15 @@ proc measure::report_bod {folder} {
     set trip_fall [value_at $times $supply $fall_time]
     set peak_time [lindex $times [lsearch -exact $supply [maximum $supply]]]
 
-    # PG as a share of the supply outside the powered window
+    # PG as a share of the supply below each trip, from 0.3 V of supply to
+    # 5 mV under the trip, so that PG's own edge at the trip is left out
+    set guard 5e-3
     set share 0.0
     foreach t $times s $supply p $pg {
         if {$s < 0.3} { continue }
-        if {$t < $rise_time || $t > $fall_time} {
+        set below_rise [expr {$t < $rise_time && $s < $trip_rise - $guard}]
+        set below_fall [expr {$t > $fall_time && $s < $trip_fall - $guard}]
+        if {$below_rise || $below_fall} {
             set share [expr {max($share, $p / $s)}]
         }
     }
@@ -398,34 +404,55 @@ proc measure::report_bod {folder} {
     say hyst_mv [expr {1e3 * ($trip_rise - $trip_fall)}]
     say rise_edges [count_edges $edges rise]
     say fall_edges [count_edges $edges fall]
+    set logic [logic_edges $times $supply $pg]
+    say logic_rise_edges [count_edges $logic rise]
+    say logic_fall_edges [count_edges $logic fall]
     say pg_low_frac $share
     say vref_err_fall_mv [expr {1e3 * abs($vref_high - $vref_trip)}]
+}
+
+# PG edges as logic on the same supply reads them: against half the supply,
+# from 0.3 V of supply only. A PG already high at 0.3 V counts as a rise.
+proc measure::logic_edges {times supply pg} {
+    set powered_times {}
+    set powered_supply {}
+    set powered_pg {}
+    foreach t $times s $supply p $pg {
+        if {$s < 0.3} {
+            if {[llength $powered_times] > 0} {
+                # supply lost: judge each powered stretch on its own
+                lappend stretches [list $powered_times $powered_supply $powered_pg]
+                set powered_times {}
+                set powered_supply {}
+                set powered_pg {}
+            }
+            continue
+        }
+        lappend powered_times $t
+        lappend powered_supply $s
+        lappend powered_pg $p
+    }
+    lappend stretches [list $powered_times $powered_supply $powered_pg]
+    set edges {}
+    foreach stretch $stretches {
+        lassign $stretch stretch_times stretch_supply stretch_pg
+        if {[llength $stretch_times] < 2} { continue }
+        if {[lindex $stretch_pg 0] > 0.5 * [lindex $stretch_supply 0]} {
+            lappend edges [list [lindex $stretch_times 0] rise]
+        }
+        lappend edges {*}[crossings $stretch_times $stretch_pg [logic_levels $stretch_supply]]
+    }
+    if {[llength $edges] == 0 && [llength $stretches] == 1 && [llength [lindex $stretches 0 0]] < 2} {
+        error "supply never reached 0.3 V"
+    }
+    return $edges
 }
 
 # Ramp from 0 V: PG rising edges, supply at the first, and the reference's
 # distance from its final value at that moment.
 proc measure::report_ramps {folder} {
-    set table [read_table [file join $folder ramps.txt]]
-    set times [column $table time]
-    set supply [column $table v(vdd)]
-    set pg [column $table v(pg)]
-    set vref [column $table v(vref)]
-    # PG is judged only from 0.3 V of supply, where logic reads it
-    set powered_times {}
-    set powered_supply {}
-    set powered_pg {}
-    foreach t $times s $supply p $pg {
-        if {$s < 0.3} { continue }
-        lappend powered_times $t
-        lappend powered_supply $s
-        lappend powered_pg $p
-    }
-    if {[llength $powered_times] < 2} { error "supply never reached 0.3 V" }
-    set edges [crossings $powered_times $powered_pg [logic_levels $powered_supply]]
-    if {[lindex $powered_pg 0] > 0.5 * [lindex $powered_supply 0]} {
-        # already high when logic starts to read it
-        set edges [linsert $edges 0 [list [lindex $powered_times 0] rise]]
-    }
+    load [file join $folder ramps.txt] time times v(vdd) supply v(pg) pg v(vref) vref
+    set edges [logic_edges $times $supply $pg]
     set rises [count_edges $edges rise]
     say rise_edges $rises
     set end [lindex $times end]
@@ -437,12 +464,27 @@ proc measure::report_ramps {folder} {
     }
 }
 
+# Supply dips below the range and back: the output at every PG rise, against
+# its final value. Each rise is printed, so every one is judged.
+proc measure::report_dips {folder} {
+    load [file join $folder dips.txt] time times v(vdd) supply v(pg) pg v(vref) vref
+    set end [lindex $times end]
+    set final [window_mean $times $vref [expr {$end - 2e-3}] $end]
+    set edges [logic_edges $times $supply $pg]
+    set rises 0
+    foreach edge $edges {
+        lassign $edge t direction
+        if {$direction ne "rise"} { continue }
+        incr rises
+        say vref_at_pg_mv [expr {1e3 * abs($final - [value_at $times $vref $t])}]
+    }
+    if {$rises == 0} { error "PG never rose" }
+    say pg_final_frac [expr {[window_mean $times $pg [expr {$end - 1e-3}] $end] / [lindex $supply end]}]
+}
+
 # Supply steps inside the range once settled: PG must stay high.
 proc measure::report_steps {folder} {
-    set table [read_table [file join $folder steps.txt]]
-    set times [column $table time]
-    set supply [column $table v(vdd)]
-    set pg [column $table v(pg)]
+    load [file join $folder steps.txt] time times v(vdd) supply v(pg) pg
     set share 1e9
     foreach t $times s $supply p $pg {
         if {$t >= 24e-3} { set share [expr {min($share, $p / $s)}] }

@@ -14,6 +14,8 @@ Rsupply   supply    vdd       10
 xdut      vdd       0         vref      pg        hairline_vref
 xload     vref      0         cap_cmim  w=57.7u   l=57.7u   m=1
 xpgload   pg_sense  pg        vdd       0         sg13g2_inv_1
+Cpgwire   pg        0         5f
+Csense    pg_sense  0         2f
 
 * ---- Operating point ---------------------------------------------------------
 .nodeset v(xdut.vrefc)=0.35 v(vref)=0.35 v(xdut.kick)={vdd-0.55} v(xdut.vbp)={vdd-0.28}

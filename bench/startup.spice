@@ -14,9 +14,13 @@ Rsupply   supply    vdd       10
 xdut      vdd       0         vref      pg        hairline_vref
 xload     vref      0         cap_cmim  w=57.7u   l=57.7u   m=1
 xpgload   pg_sense  pg        vdd       0         sg13g2_inv_1
+Cpgwire   pg        0         5f
+Csense    pg_sense  0         2f
 
 * ---- Options -----------------------------------------------------------------
-.option method=gear reltol=1e-4
+* Backward Euler with tight truncation and a charge tolerance that sees fF
+* nodes: looser settings stall at switching edges in the kit's MOS model.
+.option method=gear maxord=1 trtol=1 reltol=1e-4 abstol=1e-14 chgtol=1e-18
 .save v(vref)
 
 * ---- Control -----------------------------------------------------------------

@@ -110,32 +110,57 @@ pg_gate       kit cell sg13g2_nor2b_1                   PG = BOD_OK and not SU_A
                                                         drives HYS
 ============= ========================================= ==========================================
 
-The start-up releases on two conditions. VREF must be within the release
-margin of VREFC (8 mV, more than the buffer's 3σ offset and less than the
-hysteresis), and the core must have settled, so that PG never rises while the
-core is still climbing slowly at ss and 0 °C. It re-arms with a wider threshold
-of about 30 mV, so that a supply step inside the range, which dips VREF by
-about 13 mV for up to 0.3 ms, leaves PG high, while a brown-out that pulls VREF
-down by more re-arms it and drops PG.
+The start-up releases on three conditions, combined in one NAND3 whose output
+is sharpened by four inverters so that SU_ACTIVE falls in tens of picoseconds
+and the power-good gate never sees a slow edge:
+
+* RUN: VREFC above about 0.1 V, read by a leakage-biased inverter, so the core
+  is running. While RUN is low the core is kicked: INJECT = not RUN ties KICK
+  to VREFC, and the kick ends by itself once VREFC rises.
+* CLOSE: VREF within the release margin of VREFC, read by a comparator whose
+  pair is 7 units on VREF (the mirror's diode side) against 9 units on VREFC
+  (the output side). The margin, 8 mV, is more than the buffer's 3σ offset
+  and less than the hysteresis. The output side must win to assert CLOSE, so
+  a comparator starved at low VDD reads VREF as far.
+* SETTLED: the core has settled. A replica of the core at 1/13 of its size
+  hangs on VREFC through a switch held on by SU_ACTIVE, and adds its leakage
+  current to the charging of VREFC. SETTLED rises when the replica's bottom
+  cells sink more than 75 % of a reference leaker's current, with 20 %
+  hysteresis, so PG never rises while the core is still climbing slowly at ss
+  and 0 °C.
+
+Once released, nine more units join the VREFC side of the comparator, so it
+re-arms only when VREF falls about 30 mV below VREFC: a supply step inside
+the range, which dips VREF by about 13 mV for up to 0.3 ms, leaves PG high,
+while a brown-out that pulls VREF down by more re-arms it and drops PG. A
+brown-out that stops the core re-arms it through RUN. The start-up has no
+latch: every flag is a level, so no state can survive a dip.
+
+Every node starts at 0 V on a ramp, so the flags that a leakage pull-up sets
+(RUN_B and SETTLED_B) are also tied to VDD by a cap_cmim of 37 and 96 fF. On
+a ramp faster than the pull-ups they follow VDD, and the core reads as off
+and unsettled until it has really started.
 
 4. Budgets
 ----------
 
 The current budget below is at 1.2 V, 27 °C, typical, against the 400 nA row.
-Every bias is a copy of the unit PMOS MBIAS (w 1 µm, l 2 µm) at IU, about
-6.6 nA at tt. IU is 1.7 nA at ss and 0 °C and 40 nA at ff and 70 °C.
+Every bias is a copy of the unit PMOS MBIAS (w 1 µm, l 2 µm) at IU, 9.2 nA at
+tt, 5.1 nA at ss and 0 °C and 40 nA at ff and 70 °C (doc/error_budget.rst,
+section 4). The measured column is from the split bench at tt, a 25 ms
+transient of the whole circuit with one ammeter per block.
 
-============= ============ =============================================
-Block         Current (nA) Basis
-============= ============ =============================================
-vref_core     11           leakage branch 6 nA plus bias branch IU
-vref_startup  5            after release
-vref_buf      60           tail of 12 units
-bod_cmp       40           tail of 4 units and output stage of 4 units
-bod_ladder    61           93 units of 215 kΩ
-pg_gate       2            leakage
-Total         179          55 % below the row
-============= ============ =============================================
+============= ============ ============= ==========================================
+Block         Budget (nA)  Measured (nA) Basis
+============= ============ ============= ==========================================
+vref_core     20           19.7          leakage branch plus bias branch IU
+vref_startup  6            5.9           comparator tail IU/4, load IU/4, leakers
+vref_buf      111          111.1         tail of 12 units
+bod_cmp       40           37.9          tail of 4 units and output stage of 4
+bod_ladder    61           61.4          93 units of 215 kΩ
+pg_gate       1            0.15          leakage
+Total         239          236.2         41 % below the row
+============= ============ ============= ==========================================
 
 The output error budget below is in millivolts of VREF at 0.34 V.
 
@@ -153,11 +178,11 @@ Process spread, untrimmed     0.26 to 0.48 V at ff and ss  function, vref_max,
 ============================= ============================ =======================
 
 The power-good trip follows VREF divided by the ladder ratio k = 35/93, so the
-rising trip is (VREF - 3 mV)/k, about 0.90 V at tt, with the comparator's
-systematic offset of 3 mV taken out. The falling trip uses k_hys = 35/90 and
-the hysteresis is about 34 mV. One unit moves both trips by about 10 mV. With
-the untrimmed spread no ratio serves both ss (trip 1.28 V) and ff (0.68 V), so k
-is set for tt.
+rising trip is (VREF - 3 mV)/k, with the comparator's systematic offset of
+3 mV taken out. The falling trip uses k_hys = 35/90. The bod bench gives a
+rising trip of 0.942 V and a hysteresis of 35.5 mV at tt. One unit moves both
+trips by about 10 mV. With the untrimmed spread no ratio serves both ss (trip
+1.34 V) and ff (0.696 V), so k is set for tt.
 
 Start-up must bring VREF within 1 % in 20 ms at every corner. At ss and 0 °C
 the leakage current is only 60 pA, so the start-up must charge the stack
@@ -168,9 +193,10 @@ itself, and the core's own settling then sets the time.
 
 Every row is a [[spec]] row of signoff/hairline_vref.toml, which includes the
 locked limits. The project's own rows cover power-good on ramps of every
-speed, ramps that stop below the trip, every PG edge over a whole brown-out, PG
-below half of VDD from 0.3 V to each trip, the output at PG's first rise, the
-output at the falling trip, and PG through supply steps inside the range.
+speed, ramps that stop below the trip, every PG edge over a whole brown-out,
+PG below half of VDD from 0.3 V to 5 mV under each trip, the output at PG's
+first rise, the output at the falling trip, and PG through supply steps
+inside the range.
 
 =========== =================================================================
 Bench       What it runs

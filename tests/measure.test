@@ -264,6 +264,23 @@ test report-2 {PG returning while the core starves is caught} -body {
     regexp {pg_low_frac = 1\n} $printed
 } -result 1
 
+test report-7 {a slow PG edge at the trip is not read as PG below the trip} -body {
+    # PG follows the supply but takes 1 ms to swing, at 0.93 V up and 0.895 V down
+    set rows {}
+    for {set i 0} {$i <= 1320} {incr i} {
+        set t [expr {$i * 1e-4}]
+        set supply [expr {$t < 0.066 ? $t * 20 : (0.132 - $t) * 20}]
+        set up [expr {max(0.0, min(1.0, ($supply - 0.93) / 0.0213))}]
+        set down [expr {max(0.0, min(1.0, ($supply - 0.895) / 0.0213))}]
+        set pg [expr {($t < 0.066 ? $up : $down) * $supply}]
+        lappend rows "$t $supply $pg 0.35"
+    }
+    write_table bod.txt "time v(vdd) v(pg) v(vref)" $rows
+    set printed [report bod $scratch]
+    regexp {pg_low_frac = ([0-9.e+-]+)\n} $printed -> share
+    expr {$share < 0.5}
+} -result 1
+
 test report-3 {ramp with PG following the supply from the start} -body {
     set rows {}
     for {set i 0} {$i <= 100} {incr i} {
@@ -282,4 +299,31 @@ test report-4 {a missing table fails the run} -body {
     list $code [string match "*no table*" $message]
 } -result {1 1}
 
+test report-5 {every PG rise after a dip is judged, in time order} -body {
+    # settled 0.35 V with PG high, dip to 0.2 V from 10 to 11 ms, PG back at
+    # 11.5 ms while the output is still 50 mV low, settled again by 20 ms
+    set rows {}
+    for {set i 0} {$i <= 300} {incr i} {
+        set t [expr {$i * 1e-4}]
+        set supply [expr {$t >= 10e-3 && $t < 11e-3 ? 0.2 : 1.2}]
+        set vref [expr {$t < 10e-3 ? 0.35 : ($t < 20e-3 ? 0.30 : 0.35)}]
+        set pg [expr {$t >= 1e-3 && ($t < 10e-3 || $t >= 11.5e-3) ? $supply : 0.0}]
+        lappend rows "$t $supply $pg $vref"
+    }
+    write_table dips.txt "time v(vdd) v(pg) v(vref)" $rows
+    set printed [report dips $scratch]
+    lmap value [regexp -all -inline {vref_at_pg_mv = [0-9.e+-]+} $printed] {
+        format %.1f [lindex $value end]
+    }
+} -result {0.0 50.0}
+
+test report-6 {a dips table without PG fails} -body {
+    write_table dips.txt "time v(vdd) v(vref)" {"0 1.2 0.35" "1e-3 1.2 0.35"}
+    set code [catch {exec [info nameofexecutable] [file join [file dirname [info script]] .. bench measure.tcl] dips} message]
+    list $code [string match "*no column v(pg)*" $message]
+} -result {1 1}
+
+# failures of these known-answer tests fail the build
+set failed $tcltest::numTests(Failed)
 cleanupTests
+exit [expr {$failed > 0}]

@@ -81,3 +81,20 @@ C {lab_pin.sym} 20 370 0 0 {name=l37 lab=HOLD}
 C {lab_pin.sym} -20 400 0 0 {name=l38 lab=MIRROR}
 C {lab_pin.sym} 20 430 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 20 400 0 0 {name=l40 lab=VSS}
+T {Estimated wire loads, removed once drawn} -100 400 0 0 0.3 0.3 {}
+C {capa.sym} -100 480 0 0 {name=CWTAIL value=1f m=1}
+C {lab_pin.sym} -100 450 0 0 {name=l100 lab=TAIL}
+C {lab_pin.sym} -100 510 0 0 {name=l101 lab=VSS}
+C {capa.sym} 0 480 0 0 {name=CWFIRST value=1f m=1}
+C {lab_pin.sym} 0 450 0 0 {name=l102 lab=FIRST}
+C {lab_pin.sym} 0 510 0 0 {name=l103 lab=VSS}
+C {capa.sym} 100 480 0 0 {name=CWMIRROR value=1f m=1}
+C {lab_pin.sym} 100 450 0 0 {name=l104 lab=MIRROR}
+C {lab_pin.sym} 100 510 0 0 {name=l105 lab=VSS}
+C {capa.sym} 200 480 0 0 {name=CWHOLD value=1f m=1}
+C {lab_pin.sym} 200 450 0 0 {name=l106 lab=HOLD}
+C {lab_pin.sym} 200 510 0 0 {name=l107 lab=VSS}
+C {capa.sym} 300 480 0 0 {name=CWOUT value=2f m=1}
+C {lab_pin.sym} 300 450 0 0 {name=l108 lab=OUT}
+C {lab_pin.sym} 300 510 0 0 {name=l109 lab=VSS}
+T {local nets 1 fF, OUT to the PG gate 2 fF} -100 540 0 0 0.2 0.2 {}

@@ -36,18 +36,18 @@ C {lab_pin.sym} -540 -200 0 0 {name=l13 lab=TAIL3}
 C {lab_pin.sym} -580 -170 0 0 {name=l14 lab=VBP}
 C {lab_pin.sym} -540 -140 0 0 {name=l15 lab=TAIL}
 C {lab_pin.sym} -540 -170 0 0 {name=l16 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} -560 -40 0 0 {name=MFAR l=1u w=1u ng=1 m=7 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -560 -40 0 0 {name=MPAIRV l=1u w=1u ng=1 m=7 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -540 -70 0 0 {name=l17 lab=TAIL}
 C {lab_pin.sym} -580 -40 0 0 {name=l18 lab=VREF}
-C {lab_pin.sym} -540 -10 0 0 {name=l19 lab=FAR}
+C {lab_pin.sym} -540 -10 0 0 {name=l19 lab=MIRROR}
 C {lab_pin.sym} -540 -40 0 0 {name=l20 lab=VDD}
-T {7 units against 9, release near 8 mV} -500 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -560 90 0 0 {name=MREF l=1u w=1u ng=1 m=9 model=sg13_lv_pmos spiceprefix=X}
+T {7 units on VREF, diode side} -500 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -560 90 0 0 {name=MPAIRC l=1u w=1u ng=1 m=9 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -540 60 0 0 {name=l21 lab=TAIL}
 C {lab_pin.sym} -580 90 0 0 {name=l22 lab=VREFC}
-C {lab_pin.sym} -540 120 0 0 {name=l23 lab=MIRROR}
+C {lab_pin.sym} -540 120 0 0 {name=l23 lab=NEAR}
 C {lab_pin.sym} -540 90 0 0 {name=l24 lab=VDD}
-T {9 units} -500 50 0 0 0.2 0.2 {}
+T {9 units on VREFC, NEAR side, release near 8 mV} -500 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -560 220 0 0 {name=MWIDE l=1u w=1u ng=1 m=9 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -540 190 0 0 {name=l25 lab=TAIL}
 C {lab_pin.sym} -580 220 0 0 {name=l26 lab=VREFC}
@@ -56,18 +56,24 @@ C {lab_pin.sym} -540 220 0 0 {name=l28 lab=VDD}
 T {9 more units while idle, re-arm near 30 mV} -500 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -560 350 0 0 {name=MWIDESW l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -540 320 0 0 {name=l29 lab=WIDE}
-C {lab_pin.sym} -580 350 0 0 {name=l30 lab=SU_ACTIVE}
-C {lab_pin.sym} -540 380 0 0 {name=l31 lab=MIRROR}
+C {lab_pin.sym} -580 350 0 0 {name=l30 lab=ACTIVE_RAW}
+C {lab_pin.sym} -540 380 0 0 {name=l31 lab=NEAR}
 C {lab_pin.sym} -540 350 0 0 {name=l32 lab=VDD}
-T {on while SU_ACTIVE is low} -500 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -110 -560 0 0 {name=MMIRROR1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {on while ACTIVE_RAW is low} -500 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -560 450 0 0 {name=MWIDEDUMP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -540 420 0 0 {name=l189 lab=WIDE}
+C {lab_pin.sym} -580 450 0 0 {name=l190 lab=ACTIVE_RAW}
+C {lab_pin.sym} -540 480 0 0 {name=l191 lab=VSS}
+C {lab_pin.sym} -540 450 0 0 {name=l192 lab=VSS}
+T {dumps WIDE while active, tail current constant} -500 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -110 -560 0 0 {name=MMIRROR1 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -90 -590 0 0 {name=l33 lab=MIRROR}
 C {lab_pin.sym} -130 -560 0 0 {name=l34 lab=MIRROR}
 C {lab_pin.sym} -90 -530 0 0 {name=l35 lab=VSS}
 C {lab_pin.sym} -90 -560 0 0 {name=l36 lab=VSS}
-T {4 um2 per side, mirror offset} -50 -600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -110 -430 0 0 {name=MMIRROR2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -90 -460 0 0 {name=l37 lab=FAR}
+T {4 um2 per side, long for VGS above 4 UT} -50 -600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -110 -430 0 0 {name=MMIRROR2 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -90 -460 0 0 {name=l37 lab=NEAR}
 C {lab_pin.sym} -130 -430 0 0 {name=l38 lab=MIRROR}
 C {lab_pin.sym} -90 -400 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} -90 -430 0 0 {name=l40 lab=VSS}
@@ -76,7 +82,7 @@ C {lab_pin.sym} -90 -330 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} -130 -300 0 0 {name=l42 lab=VBP}
 C {lab_pin.sym} -90 -270 0 0 {name=l43 lab=LOAD1}
 C {lab_pin.sym} -90 -300 0 0 {name=l44 lab=VDD}
-T {second stage load, IU/4} -50 -340 0 0 0.2 0.2 {}
+T {second stage load, IU/4, FAR_FLAG} -50 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -110 -170 0 0 {name=MLOAD2 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -90 -200 0 0 {name=l45 lab=LOAD1}
 C {lab_pin.sym} -130 -170 0 0 {name=l46 lab=VBP}
@@ -90,14 +96,14 @@ C {lab_pin.sym} -90 -40 0 0 {name=l52 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} -110 90 0 0 {name=MLOAD4 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -90 60 0 0 {name=l53 lab=LOAD3}
 C {lab_pin.sym} -130 90 0 0 {name=l54 lab=VBP}
-C {lab_pin.sym} -90 120 0 0 {name=l55 lab=CLOSE}
+C {lab_pin.sym} -90 120 0 0 {name=l55 lab=FAR_FLAG}
 C {lab_pin.sym} -90 90 0 0 {name=l56 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} -110 220 0 0 {name=MGAIN l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -90 190 0 0 {name=l57 lab=CLOSE}
-C {lab_pin.sym} -130 220 0 0 {name=l58 lab=FAR}
+C {sg13g2_pr/sg13_lv_nmos.sym} -110 220 0 0 {name=MGAIN l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -90 190 0 0 {name=l57 lab=FAR_FLAG}
+C {lab_pin.sym} -130 220 0 0 {name=l58 lab=NEAR}
 C {lab_pin.sym} -90 250 0 0 {name=l59 lab=VSS}
 C {lab_pin.sym} -90 220 0 0 {name=l60 lab=VSS}
-T {off once close, so no idle current} -50 180 0 0 0.2 0.2 {}
+T {quarter of the mirror, on while close; a starved pair reads far} -50 180 0 0 0.2 0.2 {}
 T {Core running} 300 -660 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 -560 0 0 {name=MRUNUP l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 360 -590 0 0 {name=l61 lab=VDD}
@@ -124,7 +130,7 @@ C {lab_pin.sym} 360 -170 0 0 {name=l76 lab=VSS}
 T {Settled detector, replica at 1/13 of the core} 1200 -660 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 -560 0 0 {name=MREPSW l=3u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 -590 0 0 {name=l77 lab=VREFC}
-C {lab_pin.sym} 1220 -560 0 0 {name=l78 lab=SU_ACTIVE}
+C {lab_pin.sym} 1220 -560 0 0 {name=l78 lab=ACTIVE_RAW}
 C {lab_pin.sym} 1260 -530 0 0 {name=l79 lab=REPLICA_TOP}
 C {lab_pin.sym} 1260 -560 0 0 {name=l80 lab=VSS}
 T {long, off leakage into VREFC} 1300 -600 0 0 0.2 0.2 {}
@@ -204,49 +210,39 @@ C {lab_pin.sym} 1710 90 0 0 {name=l132 lab=VSS}
 T {20 % hysteresis} 1750 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1690 220 0 0 {name=MHYSTSW l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1710 190 0 0 {name=l133 lab=SETTLED_B}
-C {lab_pin.sym} 1670 220 0 0 {name=l134 lab=HOLD_B}
+C {lab_pin.sym} 1670 220 0 0 {name=l134 lab=SETTLED}
 C {lab_pin.sym} 1710 250 0 0 {name=l135 lab=HYST}
 C {lab_pin.sym} 1710 220 0 0 {name=l136 lab=VSS}
-T {Hold latch and kick} 2100 -660 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2140 -560 0 0 {name=MHOLDPA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2160 -590 0 0 {name=l137 lab=VDD}
-C {lab_pin.sym} 2120 -560 0 0 {name=l138 lab=SU_ACTIVE}
-C {lab_pin.sym} 2160 -530 0 0 {name=l139 lab=HOLD_B}
-C {lab_pin.sym} 2160 -560 0 0 {name=l140 lab=VDD}
-T {HOLD_B = not (SU_ACTIVE and SETTLED_B)} 2200 -600 0 0 0.2 0.2 {}
+T {Settled flag, release and kick} 2100 -660 0 0 0.3 0.3 {}
+T {SETTLED = not SETTLED_B} 2200 -600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2140 -430 0 0 {name=MHOLDPB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2160 -460 0 0 {name=l141 lab=VDD}
 C {lab_pin.sym} 2120 -430 0 0 {name=l142 lab=SETTLED_B}
-C {lab_pin.sym} 2160 -400 0 0 {name=l143 lab=HOLD_B}
+C {lab_pin.sym} 2160 -400 0 0 {name=l143 lab=SETTLED}
 C {lab_pin.sym} 2160 -430 0 0 {name=l144 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2140 -300 0 0 {name=MHOLDNA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2160 -330 0 0 {name=l145 lab=HOLD_B}
-C {lab_pin.sym} 2120 -300 0 0 {name=l146 lab=SU_ACTIVE}
-C {lab_pin.sym} 2160 -270 0 0 {name=l147 lab=HOLD_MID}
-C {lab_pin.sym} 2160 -300 0 0 {name=l148 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2140 -170 0 0 {name=MHOLDNB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2160 -200 0 0 {name=l149 lab=HOLD_MID}
+C {lab_pin.sym} 2160 -200 0 0 {name=l149 lab=SETTLED}
 C {lab_pin.sym} 2120 -170 0 0 {name=l150 lab=SETTLED_B}
 C {lab_pin.sym} 2160 -140 0 0 {name=l151 lab=VSS}
 C {lab_pin.sym} 2160 -170 0 0 {name=l152 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2140 -40 0 0 {name=MACTPA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2160 -70 0 0 {name=l153 lab=VDD}
 C {lab_pin.sym} 2120 -40 0 0 {name=l154 lab=CLOSE}
-C {lab_pin.sym} 2160 -10 0 0 {name=l155 lab=SU_ACTIVE}
+C {lab_pin.sym} 2160 -10 0 0 {name=l155 lab=ACTIVE_RAW}
 C {lab_pin.sym} 2160 -40 0 0 {name=l156 lab=VDD}
-T {SU_ACTIVE = not (CLOSE and RUN and HOLD_B)} 2200 -80 0 0 0.2 0.2 {}
+T {ACTIVE_RAW = not (CLOSE and RUN and SETTLED)} 2200 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2140 90 0 0 {name=MACTPB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2160 60 0 0 {name=l157 lab=VDD}
 C {lab_pin.sym} 2120 90 0 0 {name=l158 lab=RUN}
-C {lab_pin.sym} 2160 120 0 0 {name=l159 lab=SU_ACTIVE}
+C {lab_pin.sym} 2160 120 0 0 {name=l159 lab=ACTIVE_RAW}
 C {lab_pin.sym} 2160 90 0 0 {name=l160 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2140 220 0 0 {name=MACTPC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2160 190 0 0 {name=l161 lab=VDD}
-C {lab_pin.sym} 2120 220 0 0 {name=l162 lab=HOLD_B}
-C {lab_pin.sym} 2160 250 0 0 {name=l163 lab=SU_ACTIVE}
+C {lab_pin.sym} 2120 220 0 0 {name=l162 lab=SETTLED}
+C {lab_pin.sym} 2160 250 0 0 {name=l163 lab=ACTIVE_RAW}
 C {lab_pin.sym} 2160 220 0 0 {name=l164 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2140 350 0 0 {name=MACTNA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2160 320 0 0 {name=l165 lab=SU_ACTIVE}
+C {lab_pin.sym} 2160 320 0 0 {name=l165 lab=ACTIVE_RAW}
 C {lab_pin.sym} 2120 350 0 0 {name=l166 lab=CLOSE}
 C {lab_pin.sym} 2160 380 0 0 {name=l167 lab=ACTIVE_MID1}
 C {lab_pin.sym} 2160 350 0 0 {name=l168 lab=VSS}
@@ -257,18 +253,18 @@ C {lab_pin.sym} 2610 -530 0 0 {name=l171 lab=ACTIVE_MID2}
 C {lab_pin.sym} 2610 -560 0 0 {name=l172 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2590 -430 0 0 {name=MACTNC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2610 -460 0 0 {name=l173 lab=ACTIVE_MID2}
-C {lab_pin.sym} 2570 -430 0 0 {name=l174 lab=HOLD_B}
+C {lab_pin.sym} 2570 -430 0 0 {name=l174 lab=SETTLED}
 C {lab_pin.sym} 2610 -400 0 0 {name=l175 lab=VSS}
 C {lab_pin.sym} 2610 -430 0 0 {name=l176 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2590 -300 0 0 {name=MINJP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2610 -330 0 0 {name=l177 lab=VDD}
-C {lab_pin.sym} 2570 -300 0 0 {name=l178 lab=HOLD_B}
+C {lab_pin.sym} 2570 -300 0 0 {name=l178 lab=RUN}
 C {lab_pin.sym} 2610 -270 0 0 {name=l179 lab=INJECT}
 C {lab_pin.sym} 2610 -300 0 0 {name=l180 lab=VDD}
-T {INJECT while active and not settled} 2650 -340 0 0 0.2 0.2 {}
+T {INJECT while the core is off} 2650 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2590 -170 0 0 {name=MINJN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2610 -200 0 0 {name=l181 lab=INJECT}
-C {lab_pin.sym} 2570 -170 0 0 {name=l182 lab=HOLD_B}
+C {lab_pin.sym} 2570 -170 0 0 {name=l182 lab=RUN}
 C {lab_pin.sym} 2610 -140 0 0 {name=l183 lab=VSS}
 C {lab_pin.sym} 2610 -170 0 0 {name=l184 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2590 -40 0 0 {name=MPULL l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -277,4 +273,121 @@ C {lab_pin.sym} 2570 -40 0 0 {name=l186 lab=INJECT}
 C {lab_pin.sym} 2610 -10 0 0 {name=l187 lab=VREFC}
 C {lab_pin.sym} 2610 -40 0 0 {name=l188 lab=VSS}
 T {KICK into VREFC, off at VGS = -VREFC} 2650 -80 0 0 0.2 0.2 {}
+T {Output sharpener} 3040 -660 0 0 0.3 0.3 {}
+T {four inverters, edge in tens of ps, outside the loop} 3100 -600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3040 -560 0 0 {name=MSHARP1P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3060 -590 0 0 {name=l300 lab=VDD}
+C {lab_pin.sym} 3020 -560 0 0 {name=l301 lab=ACTIVE_RAW}
+C {lab_pin.sym} 3060 -530 0 0 {name=l302 lab=ACTIVE_B}
+C {lab_pin.sym} 3060 -560 0 0 {name=l303 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3040 -430 0 0 {name=MSHARP1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3060 -460 0 0 {name=l304 lab=ACTIVE_B}
+C {lab_pin.sym} 3020 -430 0 0 {name=l305 lab=ACTIVE_RAW}
+C {lab_pin.sym} 3060 -400 0 0 {name=l306 lab=VSS}
+C {lab_pin.sym} 3060 -430 0 0 {name=l307 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3040 -300 0 0 {name=MSHARP2P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3060 -330 0 0 {name=l308 lab=VDD}
+C {lab_pin.sym} 3020 -300 0 0 {name=l309 lab=ACTIVE_B}
+C {lab_pin.sym} 3060 -270 0 0 {name=l310 lab=ACTIVE_C}
+C {lab_pin.sym} 3060 -300 0 0 {name=l311 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3040 -170 0 0 {name=MSHARP2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3060 -200 0 0 {name=l312 lab=ACTIVE_C}
+C {lab_pin.sym} 3020 -170 0 0 {name=l313 lab=ACTIVE_B}
+C {lab_pin.sym} 3060 -140 0 0 {name=l314 lab=VSS}
+C {lab_pin.sym} 3060 -170 0 0 {name=l315 lab=VSS}
+T {minimum devices, leakage in pA} 3100 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3040 -40 0 0 {name=MSHARP3P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3060 -70 0 0 {name=l316 lab=VDD}
+C {lab_pin.sym} 3020 -40 0 0 {name=l317 lab=ACTIVE_C}
+C {lab_pin.sym} 3060 -10 0 0 {name=l318 lab=ACTIVE_D}
+C {lab_pin.sym} 3060 -40 0 0 {name=l319 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3040 90 0 0 {name=MSHARP3N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3060 60 0 0 {name=l320 lab=ACTIVE_D}
+C {lab_pin.sym} 3020 90 0 0 {name=l321 lab=ACTIVE_C}
+C {lab_pin.sym} 3060 120 0 0 {name=l322 lab=VSS}
+C {lab_pin.sym} 3060 90 0 0 {name=l323 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3040 220 0 0 {name=MSHARP4P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3060 190 0 0 {name=l324 lab=VDD}
+C {lab_pin.sym} 3020 220 0 0 {name=l325 lab=ACTIVE_D}
+C {lab_pin.sym} 3060 250 0 0 {name=l326 lab=SU_ACTIVE}
+C {lab_pin.sym} 3060 220 0 0 {name=l327 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3040 350 0 0 {name=MSHARP4N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3060 320 0 0 {name=l328 lab=SU_ACTIVE}
+C {lab_pin.sym} 3020 350 0 0 {name=l329 lab=ACTIVE_D}
+C {lab_pin.sym} 3060 380 0 0 {name=l330 lab=VSS}
+C {lab_pin.sym} 3060 350 0 0 {name=l331 lab=VSS}
+T {double width, drives the PG gate} 3100 310 0 0 0.2 0.2 {}
+T {Estimated wire loads, removed once drawn} -600 700 0 0 0.3 0.3 {}
+C {capa.sym} -600 780 0 0 {name=CWNEAR value=1f m=1}
+C {lab_pin.sym} -600 750 0 0 {name=l400 lab=NEAR}
+C {lab_pin.sym} -600 810 0 0 {name=l401 lab=VSS}
+C {capa.sym} -500 780 0 0 {name=CWCLOSE value=1f m=1}
+C {lab_pin.sym} -500 750 0 0 {name=l402 lab=CLOSE}
+C {lab_pin.sym} -500 810 0 0 {name=l403 lab=VSS}
+C {capa.sym} -400 780 0 0 {name=CWMIRROR value=1f m=1}
+C {lab_pin.sym} -400 750 0 0 {name=l404 lab=MIRROR}
+C {lab_pin.sym} -400 810 0 0 {name=l405 lab=VSS}
+C {capa.sym} -300 780 0 0 {name=CWWIDE value=1f m=1}
+C {lab_pin.sym} -300 750 0 0 {name=l406 lab=WIDE}
+C {lab_pin.sym} -300 810 0 0 {name=l407 lab=VSS}
+C {capa.sym} -200 780 0 0 {name=CWRUNB value=1f m=1}
+C {lab_pin.sym} -200 750 0 0 {name=l408 lab=RUN_B}
+C {lab_pin.sym} -200 810 0 0 {name=l409 lab=VSS}
+C {capa.sym} -100 780 0 0 {name=CWRUN value=1f m=1}
+C {lab_pin.sym} -100 750 0 0 {name=l410 lab=RUN}
+C {lab_pin.sym} -100 810 0 0 {name=l411 lab=VSS}
+C {capa.sym} 0 780 0 0 {name=CWSETTLEDB value=1f m=1}
+C {lab_pin.sym} 0 750 0 0 {name=l412 lab=SETTLED_B}
+C {lab_pin.sym} 0 810 0 0 {name=l413 lab=VSS}
+C {capa.sym} 100 780 0 0 {name=CWSETTLED value=1f m=1}
+C {lab_pin.sym} 100 750 0 0 {name=l414 lab=SETTLED}
+C {lab_pin.sym} 100 810 0 0 {name=l415 lab=VSS}
+C {capa.sym} 200 780 0 0 {name=CWSENSEMID value=1f m=1}
+C {lab_pin.sym} 200 750 0 0 {name=l416 lab=SENSE_MID}
+C {lab_pin.sym} 200 810 0 0 {name=l417 lab=VSS}
+C {capa.sym} 300 780 0 0 {name=CWHYST value=1f m=1}
+C {lab_pin.sym} 300 750 0 0 {name=l418 lab=HYST}
+C {lab_pin.sym} 300 810 0 0 {name=l419 lab=VSS}
+C {capa.sym} 400 780 0 0 {name=CWACTIVERAW value=1f m=1}
+C {lab_pin.sym} 400 750 0 0 {name=l420 lab=ACTIVE_RAW}
+C {lab_pin.sym} 400 810 0 0 {name=l421 lab=VSS}
+C {capa.sym} 500 780 0 0 {name=CWACTIVEB value=1f m=1}
+C {lab_pin.sym} 500 750 0 0 {name=l422 lab=ACTIVE_B}
+C {lab_pin.sym} 500 810 0 0 {name=l423 lab=VSS}
+C {capa.sym} 600 780 0 0 {name=CWACTIVEC value=1f m=1}
+C {lab_pin.sym} 600 750 0 0 {name=l424 lab=ACTIVE_C}
+C {lab_pin.sym} 600 810 0 0 {name=l425 lab=VSS}
+C {capa.sym} 700 780 0 0 {name=CWACTIVED value=1f m=1}
+C {lab_pin.sym} 700 750 0 0 {name=l426 lab=ACTIVE_D}
+C {lab_pin.sym} 700 810 0 0 {name=l427 lab=VSS}
+C {capa.sym} 800 780 0 0 {name=CWINJECT value=1f m=1}
+C {lab_pin.sym} 800 750 0 0 {name=l428 lab=INJECT}
+C {lab_pin.sym} 800 810 0 0 {name=l429 lab=VSS}
+C {capa.sym} 900 780 0 0 {name=CWSUACTIVE value=3f m=1}
+C {lab_pin.sym} 900 750 0 0 {name=l430 lab=SU_ACTIVE}
+C {lab_pin.sym} 900 810 0 0 {name=l431 lab=VSS}
+T {local nets 1 fF, SU_ACTIVE to the PG gate 3 fF; a net without one stalls the solver} -600 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -110 350 0 0 {name=MCLOSEP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -90 320 0 0 {name=l500 lab=VDD}
+C {lab_pin.sym} -130 350 0 0 {name=l501 lab=FAR_FLAG}
+C {lab_pin.sym} -90 380 0 0 {name=l502 lab=CLOSE}
+C {lab_pin.sym} -90 350 0 0 {name=l503 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} -110 480 0 0 {name=MCLOSEN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -90 450 0 0 {name=l504 lab=CLOSE}
+C {lab_pin.sym} -130 480 0 0 {name=l505 lab=FAR_FLAG}
+C {lab_pin.sym} -90 510 0 0 {name=l506 lab=VSS}
+C {lab_pin.sym} -90 480 0 0 {name=l507 lab=VSS}
+T {CLOSE = not FAR_FLAG} -50 440 0 0 0.2 0.2 {}
+T {Power-up defaults} 300 -40 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 340 60 0 0 {name=CRUNUP model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {lab_pin.sym} 340 30 0 0 {name=l510 lab=VDD}
+C {lab_pin.sym} 340 90 0 0 {name=l511 lab=RUN_B}
+T {RUN_B follows a fast ramp, core read as off} 400 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 340 200 0 0 {name=CSETUP model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {lab_pin.sym} 340 170 0 0 {name=l512 lab=VDD}
+C {lab_pin.sym} 340 230 0 0 {name=l513 lab=SETTLED_B}
+T {SETTLED_B follows a fast ramp, core read as unsettled} 400 180 0 0 0.2 0.2 {}
+C {capa.sym} 1000 780 0 0 {name=CWFARFLAG value=1f m=1}
+C {lab_pin.sym} 1000 750 0 0 {name=l514 lab=FAR_FLAG}
+C {lab_pin.sym} 1000 810 0 0 {name=l515 lab=VSS}
 T {Junction areas are left to the kit wrappers} -600 520 0 0 0.2 0.2 {}
