@@ -364,7 +364,7 @@ proc measure::report_startup {folder} {
 }
 
 # Supply ramp up and back down: trips at a fixed 0.54 V on PG, every edge
-# counted, PG held below half the supply from 0.3 V to each trip.
+# counted, PG held below half the supply from 0.3 V to 5 mV under each trip.
 proc measure::report_bod {folder} {
     load [file join $folder bod.txt] time times v(vdd) supply v(pg) pg v(vref) vref
     set edges [crossings $times $pg 0.54]
@@ -434,17 +434,17 @@ proc measure::logic_edges {times supply pg} {
     }
     lappend stretches [list $powered_times $powered_supply $powered_pg]
     set edges {}
+    set judged 0
     foreach stretch $stretches {
         lassign $stretch stretch_times stretch_supply stretch_pg
         if {[llength $stretch_times] < 2} { continue }
+        incr judged
         if {[lindex $stretch_pg 0] > 0.5 * [lindex $stretch_supply 0]} {
             lappend edges [list [lindex $stretch_times 0] rise]
         }
         lappend edges {*}[crossings $stretch_times $stretch_pg [logic_levels $stretch_supply]]
     }
-    if {[llength $edges] == 0 && [llength $stretches] == 1 && [llength [lindex $stretches 0 0]] < 2} {
-        error "supply never reached 0.3 V"
-    }
+    if {$judged == 0} { error "supply never reached 0.3 V" }
     return $edges
 }
 
