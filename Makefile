@@ -15,7 +15,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 XSCHEM_RUN := --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
 # ---- Default: every netlist from source --------------------------------------
-.PHONY: all netlists sim test check-measure crossings cell-sweep clean
+.PHONY: all netlists sim test check-measure crossings cell-sweep plots clean
 
 all: netlists
 
@@ -35,7 +35,7 @@ check-measure:
 	tclsh tests/measure.test
 
 # ---- Sign-off on every configuration -----------------------------------------
-test: netlists check-measure
+test: netlists check-measure check-rules rules
 	@status=0; for config in $(CONFIGS); do \
 	  echo "==== signoff run $$config"; \
 	  signoff run $$config || status=1; \
@@ -54,3 +54,35 @@ cell-sweep:
 
 clean:
 	rm -rf $(BUILD)
+
+# Shortest bench of each block at the crossings of the ranges (outside CI)
+CROSS_BENCHES := tc stability top bod
+CROSS_CORNERS := ss_1p32V_0C ff_1p08V_70C ss_1p08V_0C_rcbcs ff_1p32V_70C_rcwcs sf_1p20V_27C fs_1p20V_27C
+crossings: netlists
+	@mkdir -p $(BUILD)/crossings
+	@for bench in $(CROSS_BENCHES); do for corner in $(CROSS_CORNERS); do \
+	  echo "$$bench $$corner"; done; done | \
+	  xargs -P 2 -n 2 sh -c 'signoff sim crossings/crossings.toml $$0 --corner $$1 --samples 0 \
+	    --out $(BUILD)/crossings/run_$$0_$$1 > $(BUILD)/crossings/$$0@$$1.log 2>&1; true'
+	tclsh crossings/report.tcl $(BUILD)/crossings > doc/crossings.rst
+
+# ---- Generated schematic ------------------------------------------------------
+xschem/vref_startup.sch: xschem/vref_startup.tcl
+	tclsh $< > $@
+
+# ---- Layout, own rule checks, stack search ------------------------------------
+include mk/layout.mk
+include mk/rules.mk
+include mk/stack.mk
+
+# Plots for the docs (outside CI): VREF over temperature and the drawn blocks
+plots: netlists layout-merged layout-png
+	@mkdir -p $(BUILD)/plots
+	# a missed row makes signoff sim exit 1; the plot refuses a missing table
+	for corner in tt_1p20V_27C ss_1p08V_0C ff_1p32V_70C; do \
+	  signoff sim signoff/hairline_vref.toml tc --corner $$corner \
+	    --out $(BUILD)/plots/tc_$$corner > $(BUILD)/plots/tc_$$corner.log || true; \
+	done
+	python3 doc/plots/plot_tc.py $(BUILD)/plots doc/plots/vref_tc.png
+	cp $(BUILD)/layout/vref_core.png doc/plots/layout_vref_core.png
+	cp $(BUILD)/layout/vref_startup.png doc/plots/layout_vref_startup.png

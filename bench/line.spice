@@ -7,7 +7,10 @@ hairline-vref line: output over the supply range, whole circuit
 .include ../spice/hairline_vref.spice
 
 * ---- Supply ------------------------------------------------------------------
-Vsupply   supply    0         {vdd}
+* Settled at each end of the range in turn. A DC sweep of the supply lands in
+* states the circuit never runs in (VREF at 0.16 V at ss), so the two ends are
+* held in one transient, each long after the start-up has released.
+Vsupply   supply    0         pwl(0 0 10u 1.08 28m 1.08 29m 1.32)
 Rsupply   supply    vdd       10
 
 * ---- DUT and loads -----------------------------------------------------------
@@ -17,17 +20,16 @@ xpgload   pg_sense  pg        vdd       0         sg13g2_inv_1
 Cpgwire   pg        0         5f
 Csense    pg_sense  0         2f
 
-* ---- Operating point ---------------------------------------------------------
-* The nodesets steer the solver away from the core's zero-current state.
-.nodeset v(xdut.vrefc)=0.35 v(vref)=0.35 v(xdut.kick)={vdd-0.55} v(xdut.vbp)={vdd-0.28}
-.option reltol=1e-4
+* ---- Options -----------------------------------------------------------------
+.option method=gear maxord=1 trtol=1 reltol=1e-4 abstol=1e-14 chgtol=1e-18
+.save v(vdd) v(vref) v(xdut.su_active)
 
 * ---- Control -----------------------------------------------------------------
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-dc vsupply 1.08 1.32 0.01
-wrdata line.txt v(vref)
+tran 10u 40m 0 20u
+wrdata line.txt v(vdd) v(vref) v(xdut.su_active)
 .endc
 .end

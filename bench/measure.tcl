@@ -296,24 +296,70 @@ proc measure::logic_levels {supplies} {
     return $levels
 }
 
+# ---- Running state ------------------------------------------------------------
+
+# An operating point that ngspice reached only through its transient fallback
+# can be a state the circuit never runs in, so every operating-point bench is
+# refused when the log shows that fallback.
+proc measure::require_direct_op {folder} {
+    set path [file join $folder run.log]
+    if {![file readable $path]} {
+        error "no run log $path"
+    }
+    set handle [open $path r]
+    set log [read $handle]
+    close $handle
+    if {[regexp -nocase {transient op started} $log]} {
+        error "operating point reached only through the transient fallback"
+    }
+}
+
+# The start-up must have released at every point of a sweep.
+proc measure::require_released {supplies active} {
+    if {[llength $active] == 0} { error "no SU_ACTIVE samples" }
+    foreach s $supplies a $active {
+        if {$a > 0.1 * $s} {
+            error [format "SU_ACTIVE at %.3g V of %.3g V: start-up not released" $a $s]
+        }
+    }
+}
+
+# Supply current of the running circuit by process and temperature, from the
+# split bench at the specification's corners, with room for a factor of about
+# two either way (the skewed corners take the typical band).
+set measure::running_current {
+    {tt 27} {100e-9 500e-9}
+    {sf 27} {100e-9 500e-9}
+    {fs 27} {100e-9 500e-9}
+    {ss 0}  {40e-9  300e-9}
+    {ff 70} {400e-9 4e-6}
+}
+
+proc measure::require_running_current {current} {
+    global env
+    variable running_current
+    foreach name {SIGNOFF_PROCESS SIGNOFF_TEMP} {
+        if {![info exists env($name)]} { error "$name is not set" }
+    }
+    set key [list $env(SIGNOFF_PROCESS) [expr {int(round($env(SIGNOFF_TEMP)))}]]
+    if {![dict exists $running_current $key]} {
+        error "no running-current band for $key"
+    }
+    lassign [dict get $running_current $key] low high
+    # the source current is negative when it delivers
+    set drawn [expr {-$current}]
+    if {$drawn < $low || $drawn > $high} {
+        error [format "supply current %.3g A outside the running band %.3g to %.3g A" $drawn $low $high]
+    }
+}
+
 proc measure::report_top {folder} {
     load [file join $folder top.txt] time times v(vdd) supply v(vref) vref \
         v(pg) pg v(xdut.su_active) active
     set end [lindex $times end]
     set final_supply [window_mean $times $supply [expr {$end - 1e-3}] $end]
 
-    # start-up active: above half the supply once the supply passes 0.3 V
-    set release {}
-    set seen_high 0
-    foreach t $times s $supply a $active {
-        if {$s < 0.3} { continue }
-        if {$a > 0.5 * $s} {
-            set seen_high 1
-        } elseif {$seen_high} {
-            set release $t
-            break
-        }
-    }
+    set release [falls_after_high $times $supply $active]
     if {$release eq {}} {
         error "SU_ACTIVE never fell"
     }
@@ -333,21 +379,43 @@ proc measure::report_current {folder} {
 }
 
 proc measure::report_tc {folder} {
+    require_direct_op $folder
     set table [read_table [file join $folder tc.txt]]
     set temperatures [column $table temp-sweep]
     set vref [column $table v(vref)]
+    require_released [column $table v(vdd)] [column $table v(xdut.su_active)]
     say tc_ppm [box_ppm $temperatures $vref]
     say vmax_v [maximum $vref]
 }
 
+# Output held at 1.08 V (mean of 23 to 28 ms) and at 1.32 V (35 to 40 ms),
+# with the start-up released in both windows.
 proc measure::report_line {folder} {
-    set table [read_table [file join $folder line.txt]]
-    set supplies [column $table v-sweep]
-    set vref [column $table v(vref)]
-    say ls_pct_v [line_pct_per_volt $supplies $vref]
+    load [file join $folder line.txt] time times v(vdd) supply v(vref) vref \
+        v(xdut.su_active) active
+    set ends {}
+    foreach {t0 t1} {23e-3 28e-3 35e-3 40e-3} {
+        require_released [window $times $supply $t0 $t1] [window $times $active $t0 $t1]
+        lappend ends [list [window_mean $times $supply $t0 $t1] [window_mean $times $vref $t0 $t1]]
+    }
+    lassign $ends low high
+    say ls_pct_v [line_pct_per_volt [list [lindex $low 0] [lindex $high 0]] \
+        [list [lindex $low 1] [lindex $high 1]]]
+}
+
+# The operating point of an AC or noise bench, written before the analysis:
+# direct, released and drawing the running current.
+proc measure::require_running {folder name} {
+    require_direct_op $folder
+    set point [read_table [file join $folder $name]]
+    require_released [column $point v(vdd)] [column $point v(xdut.su_active)]
+    set current [lindex [column $point i(vsupply)] 0]
+    require_running_current $current
+    return $current
 }
 
 proc measure::report_psrr {folder} {
+    require_running $folder psrr_op.txt
     set table [read_table [file join $folder psrr.txt]]
     set frequencies [column $table frequency]
     set gain_db [column $table gain_db]
@@ -494,7 +562,13 @@ proc measure::report_steps {folder} {
 }
 
 # Operating point of core and buffer; the zero-current state is refused.
+proc measure::report_noise {folder} {
+    set current [require_running $folder noise_op.txt]
+    say itotal_na [expr {-1e9 * $current}]
+}
+
 proc measure::report_mismatch {folder} {
+    require_direct_op $folder
     set table [read_table [file join $folder mismatch.txt]]
     set current [lindex [column $table branch] 0]
     if {$current < 1e-12} {
@@ -504,10 +578,84 @@ proc measure::report_mismatch {folder} {
 }
 
 proc measure::report_stability {folder} {
+    require_direct_op $folder
     set table [read_table [file join $folder stability.txt]]
     lassign [phase_margin [column $table frequency] [column $table h_re] [column $table h_im]] margin crossing
     say pm_deg $margin
     say ugf_hz $crossing
+}
+
+# Release margin: the start-up's VREF input is offset from the buffer's output
+# by a slowly ramped source, and CLOSE first rises at offset V0. The
+# comparator then releases at VREF - VREFC = (VREF - VREFC) + V0, so the
+# margin of the settled output over that threshold is -V0.
+proc measure::report_release {folder} {
+    require_direct_op $folder
+    load [file join $folder release.txt] time times offset offsets v(vdd) supply \
+        v(xstartup.close) close
+    if {[lindex $close 0] > 0.5 * [lindex $supply 0]} {
+        error "CLOSE asserted at the ramp's first offset"
+    }
+    set edges [crossings $times $close [logic_levels $supply]]
+    if {[count_edges $edges rise] == 0} {
+        error "CLOSE never rose over the ramp"
+    }
+    say margin_mv [expr {-1e3 * [value_at $times $offsets [first_edge $edges rise]]}]
+}
+
+# One mismatch sample of the whole circuit after a 10 us ramp: every PG rise,
+# the release, the output at release against its final value, and the
+# settling time against the mean of the last 5 ms. The release is the last
+# fall of SU_ACTIVE, since below about 0.4 V of supply its inverters can
+# cross half the supply and back while the start-up is still active; the
+# falls are counted and printed.
+proc measure::report_su_mc {folder} {
+    load [file join $folder top.txt] time times v(vdd) supply v(vref) vref \
+        v(pg) pg v(xdut.su_active) active
+    set end [lindex $times end]
+    set edges [logic_edges $times $supply $pg]
+    say pg_rises [count_edges $edges rise]
+    set final [window_mean $times $vref [expr {$end - 5e-3}] $end]
+    say settle_ms [expr {1e3 * [settle_time $times $vref 0 $final 0.01 0.7e-3 [expr {$end - 7e-3}]]}]
+    set falls [count_edges [logic_edges $times $supply $active] fall]
+    say su_falls $falls
+    set release [last_fall $times $supply $active]
+    if {$release ne {}} {
+        say release_ms [expr {1e3 * $release}]
+        say vref_at_release_mv [expr {1e3 * abs($final - [value_at $times $vref $release])}]
+    }
+}
+
+# Last fall of a flag below half the supply, judged from 0.3 V of supply,
+# or nothing if the flag is high at the end.
+proc measure::last_fall {times supply flag} {
+    set last {}
+    set high 0
+    foreach t $times s $supply a $flag {
+        if {$s < 0.3} { continue }
+        if {$a > 0.5 * $s} {
+            set high 1
+        } elseif {$high} {
+            set high 0
+            set last $t
+        }
+    }
+    if {$high} { return {} }
+    return $last
+}
+
+# First fall of a flag that was high, judged from 0.3 V of supply.
+proc measure::falls_after_high {times supply flag} {
+    set seen_high 0
+    foreach t $times s $supply a $flag {
+        if {$s < 0.3} { continue }
+        if {$a > 0.5 * $s} {
+            set seen_high 1
+        } elseif {$seen_high} {
+            return $t
+        }
+    }
+    return {}
 }
 
 # ---- Command line -------------------------------------------------------------

@@ -14,7 +14,7 @@ xbuffer   vdd       0         vrefc     vref      vbp       vref_buf
 xload     vref      0         cap_cmim  w=57.7u   l=57.7u   m=1
 
 * ---- Operating point ---------------------------------------------------------
-.nodeset v(vrefc)=0.35 v(vref)=0.35 v(kick)={vdd-0.55} v(vbp)={vdd-0.28}
+.include running_blocks.spice
 .option reltol=1e-4
 
 * ---- Control -----------------------------------------------------------------

@@ -18,13 +18,18 @@ Cpgwire   pg        0         5f
 Csense    pg_sense  0         2f
 
 * ---- Operating point ---------------------------------------------------------
-.nodeset v(xdut.vrefc)=0.35 v(vref)=0.35 v(xdut.kick)={vdd-0.55} v(xdut.vbp)={vdd-0.28}
+.param vstart = {vdd}
+.include running_top.spice
 .option reltol=1e-4
 
 * ---- Control -----------------------------------------------------------------
 * The default sparse solver is kept, because KLU breaks .noise.
 .control
 set num_threads=1
+set wr_vecnames
+set wr_singlescale
+op
+wrdata noise_op.txt v(vdd) v(xdut.su_active) i(vsupply)
 noise v(vref) vsupply dec 20 0.1 10
 setplot noise2
 let vn_uvrms = onoise_total * 1e6

@@ -18,7 +18,8 @@ Cpgwire   pg        0         5f
 Csense    pg_sense  0         2f
 
 * ---- Operating point ---------------------------------------------------------
-.nodeset v(xdut.vrefc)=0.35 v(vref)=0.35 v(xdut.kick)={vdd-0.55} v(xdut.vbp)={vdd-0.28}
+.param vstart = {vdd}
+.include running_top.spice
 .option reltol=1e-4
 
 * ---- Control -----------------------------------------------------------------
@@ -26,6 +27,8 @@ Csense    pg_sense  0         2f
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
+op
+wrdata psrr_op.txt v(vdd) v(xdut.su_active) i(vsupply)
 ac dec 20 1 10meg
 let gain_db = db(v(vref)/v(vdd))
 wrdata psrr.txt gain_db

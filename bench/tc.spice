@@ -18,8 +18,8 @@ Cpgwire   pg        0         5f
 Csense    pg_sense  0         2f
 
 * ---- Operating point ---------------------------------------------------------
-* The nodesets steer the solver away from the core's zero-current state.
-.nodeset v(xdut.vrefc)=0.35 v(vref)=0.35 v(xdut.kick)={vdd-0.55} v(xdut.vbp)={vdd-0.28}
+.param vstart = {vdd}
+.include running_top.spice
 .option reltol=1e-4
 
 * ---- Control -----------------------------------------------------------------
@@ -28,6 +28,6 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 dc temp 0 70 2
-wrdata tc.txt v(vref)
+wrdata tc.txt v(vref) v(vdd) v(xdut.su_active)
 .endc
 .end

@@ -1,10 +1,14 @@
 hairline-vref top: whole circuit after a 10 us supply ramp
 * ------------------------------------------------------------------------------
-* top.spice : output and power-good after a supply ramp, 40 ms
+* top.spice : output and power-good after a supply ramp
 * ------------------------------------------------------------------------------
 
 * ---- Include -----------------------------------------------------------------
 .include ../spice/hairline_vref.spice
+
+* ---- Parameters --------------------------------------------------------------
+.param    run_ms  = 40
+.csparam  tstop   = {run_ms * 1e-3}
 
 * ---- Supply ------------------------------------------------------------------
 Vsupply   supply    0         pwl(0 0 10u {vdd})
@@ -28,7 +32,7 @@ Csense    pg_sense  0         2f
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-tran 10u 40m 0 20u
+tran 10u $&tstop 0 20u
 wrdata top.txt v(vdd) v(vref) v(pg) v(xdut.su_active)
 .endc
 .end

@@ -10,9 +10,12 @@ hairline-vref design review
 
 The plan was reviewed twice by reviewers who had no part in it and who read
 only the specification and the plan. They worked concrete cases by hand
-arithmetic; nothing was simulated in the reviews. The architecture was then
-changed and reviewed once more in the same way (section 4), and again after
-the start-up was rebuilt without a latch (section 5). Each finding below
+arithmetic, and nothing was simulated in those reviews. The architecture was
+then changed and reviewed once more in the same way (section 4), again after
+the start-up was rebuilt without a latch (section 5), and again after it was
+rebuilt on four level conditions (section 6), where the reviewer also ran
+single devices in ngspice. Section 7 holds the cases found by running the
+first whole circuit. Each finding below
 names the fix and the bench or run that covers it. A row named here is a
 [[spec]] row of signoff/hairline_vref.toml.
 
@@ -143,4 +146,86 @@ T6   minor    The 7 to 9 unit CLOSE pair leaves about     Pair is 1 µm by 1 µm
               keeps CLOSE false
 T7   minor    Hysteresis is 29 mV at tt, not 34 mV, and   Figures in doc/architecture.rst replaced    bench bod (35.5 mV at tt)
               the current table used IU of 5 nA           by simulated ones
+==== ======== =========================================== =========================================== ==========================================
+
+6. Findings on the leakage-referenced start-up
+----------------------------------------------
+
+The start-up was then redesigned around four level conditions (RUN, FED,
+CLOSE, SETTLED), with the replica and its timing capacitor removed. One fresh
+reviewer, given only the specification and the changed plan, worked cases
+through it with single-device ngspice runs on the kit. The table gives each
+finding with its fix and the run that covers it.
+
+==== ======== =========================================== =========================================== ==========================================
+No.  Severity Failing case                                Fix or reason for none                      Covered by
+==== ======== =========================================== =========================================== ==========================================
+U1   serious  At rest the SETTLED mirror (0.15 µm by      Sense diode and mirror made 40 µm long and  bench top and ramps at ss; row
+              10 µm) leaks 0.53 pA against 0.63 pA from   the reference two fingers, so the rest      su_mc_pg_rises (30 samples)
+              one reference finger at ss and 0 °C; in 15  leakage is about a tenth of the reference
+              % of mismatch samples SETTLED never rises
+U2   serious  A falling VREFC drives SLEW below VSS, so   NMOS clamp (gate and drain at VSS) holds    rows pg_valid_after_dip and
+              the recovery after a dip is not seen and PG SLEW near VSS while VREFC falls             pg_back_after_dip (bench dips)
+              returns with VREF up to 71 mV low at ss
+U3   serious  Buffer slew at 12·IU into 5 pF takes        Not seen in simulation: while the core is   row startup at ss (bench startup)
+              27 ms at ss, so start-up misses 20 ms       kicked, KICK is tied to VREFC and the bias
+                                                          branch, VBP and the buffer tail carry many
+                                                          times IU, so VREF follows VREFC
+U4   serious  The plan's stack sizes give 1.63 of spread  The stack is chosen by the recorded search  make stack-search (doc/error_budget.rst);
+              and 0.44 V at ss                            at tt, ss and ff with the real loads        rows function, vref_max, pg_rise
+U5   serious  FED with one sense PMOS asserts at          Two diode-connected PMOS in series with the bench top and ramps_low at ff, rows
+              VDD - VREFC of 70 to 140 mV, so VDD of      sense: 0.42, 0.27 and 0.43 V at tt, ss and  bod_logic_rise_edges, pg_low_below_trip
+              0.42 to 0.5 V is unguarded                  ff (single-block sweep)
+U6   minor    CLOSE's threshold is 13 to 17 mV, not       Numbers corrected in doc/architecture.rst;  row release_margin (30 samples, mean less
+              11 mV, and it never reacts to VREF above    a VREF above VREFC after a dip is caught by 3 sigma)
+              VREFC                                       SETTLED (U2), so the window stays one-sided
+U7   minor    Trip and hysteresis figures in the plan do  The figures in doc/architecture.rst are     bench bod
+              not follow from k = 35/93 and 0.34 V        the simulated ones at VREF = 0.357 V, with
+                                                          the comparator's 3 mV offset
+U8   serious  Found in the first transient of the new     Mirror and second-stage devices 0.5 µm by   bench top at ff, row release_margin
+              start-up, not by the review: at ff and      50 µm (W/L of 1/100)
+              70 °C the 2 µm by 16 µm CLOSE mirror ran at
+              a VGS of 33 mV, below 4 UT, and CLOSE never
+              asserted
+==== ======== =========================================== =========================================== ==========================================
+
+7. Cases from the review of the first whole circuit
+---------------------------------------------------
+
+The first whole circuit was then reviewed against its benches and run logs,
+with each case run on a scratch copy. The table gives each case with its fix
+and the run that now covers it.
+
+==== ======== =========================================== =========================================== ==========================================
+No.  Severity Failing case                                Fix or reason for none                      Covered by
+==== ======== =========================================== =========================================== ==========================================
+V1   serious  The stack read 0.507 V at ss and 0.267 V at A recorded search of leaker and cell sizes,  make stack-search (doc/error_budget.rst,
+              ff; "no sizing removes the spread" rested   with two cell kinds: 0.3436, 0.3574 and     section 6); rows function, vref_max,
+              on 0.15 µm fingers only                     0.3538 V at tt, ss and ff                   pg_rise at every corner
+V2   serious  A 6 mV bowl in temperature at tt, cause     The leaker's own gate current into its      make core-bowl (F20); row tc, met at tt,
+              not shown                                   drain, up to 15 % of I1 at ss and 0 °C;     pending at ss and ff
+                                                          four cells on a narrow-finger leaker
+V3   serious  CLOSE left 3.4 mV of release margin at tt,  Pair of 4 µm² units, 5 against 8, mirror    row release_margin (30 samples, mean less
+              and one sample in ten never released        0.5 µm by 50 µm: margin 2.7 mV at mean      3 sigma); rows su_mc_pg_rises,
+                                                          less 3 sigma over 30 samples at tt          su_mc_vref_at_release
+V4   serious  The startup row measured a timer of         Replica and timing capacitor removed; the   rows startup (bench startup) and
+              picoamperes into a capacitor, and the       release waits for VREFC to stop rising      su_mc_startup (30 samples)
+              replica held VREF 16 mV high until then     (SETTLED), and no sense load draws DC
+                                                          current from VREFC
+V5   serious  Operating points at ss were the transient   Nodesets of the running state; every        tests/measure.test op-1 to op-5; benches
+              fallback's, not the running state           operating-point bench fails on the          tc, psrr, noise, mismatch, stability,
+                                                          fallback or an unreleased start-up, and     release
+                                                          the AC and noise benches on a supply
+                                                          current outside the corner's band
+V6   serious  Supply current follows the leakage, 754 nA  Reported at both temperature ends of every  doc/error_budget.rst, section 4; the
+              at tt and 70 °C                             corner; a bias that does not follow the     pending item bias_follows_leakage
+                                                          leakage was simulated in scratch and is
+                                                          not built
+V7   serious  Release on a starved core at ff, PG back    FED (supply headroom) and SETTLED (the      rows ramps_edges, bod_logic_rise_edges,
+              after a dip with VREF 42.8 mV low, psrr at  core's recovery) in the start-up; VDD to    pg_valid_after_dip, psrr_100hz, sigma
+              ss, sigma 0.90 %                            VREFC wiring shielded; 0.46 % of sigma
+V8   minor    vref_buf.sch and vref_startup.sch were      vref_startup.sch is typed out by            make (the rule for xschem/vref_startup.sch)
+              written by scripts not in the project       xschem/vref_startup.tcl, committed beside
+                                                          it; vref_buf.sch states that it is
+                                                          hand-maintained
 ==== ======== =========================================== =========================================== ==========================================

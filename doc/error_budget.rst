@@ -24,10 +24,12 @@ Section II.A, equations (2) and (3):
     VGSk = VTNk(VSBk) - (nN/nP)·|VTP| + nN·UT·ln( (µP·(W/L)P) / (µN·(W/L)N) ) + δk
 
 where δk = nN·UT·ln( (1 - exp(-VSD/UT)) / (1 - exp(-VGSk/UT)) ) is the
-low-drain-voltage term. It is 2 to 3 mV per cell at 50 to 100 mV of VGSk and
-is the main source of the curvature. The output is the sum over the five
-cells, VREFC = VGS1 + ... + VGS5, where VSBk is the sum of the cells below
-cell k, so the upper cells carry a larger NMOS threshold.
+low-drain-voltage term, 1 to 3 mV per cell at 70 to 100 mV of VGSk. It is not
+what bends the output over temperature: a stack held in saturation bows as
+much (doc/failures.rst, F20). The output is the sum over the four cells,
+VREFC = VGS1 + ... + VGS4, where VSBk is the sum of the cells below cell k, so
+the upper cells carry a larger NMOS threshold. The two lower cells and the two
+upper cells are of different kinds (section 6).
 
 With VT(T) = VT(T0) - α·(T - T0), each cell's voltage has the form Ak + bk·T,
 where Ak is the threshold difference extrapolated to 0 K and bk·T holds the
@@ -35,6 +37,13 @@ logarithm term. The stack has zero TC when the bk cancel the threshold slopes,
 and its output is then the sum of the Ak, however the logarithm terms are
 split between the cells. A PTAT term added to one cell only changes that
 condition and leaves the zero-TC output where it is, so the core has none.
+
+Two terms lie outside this form. The leaker's gate, at VDD, tunnels into its
+drain, which adds a current that hardly changes with temperature to I1. It is
+2.2 % of I1 at tt and 14.8 % at ss at 0 °C for the 0.13 µm leaker of 2.5 µm
+fingers, and under 0.4 % at 70 °C, so it lifts the output when cold by about
+N·nN·UT·ln(1 + share). The thresholds also bend with temperature, by about
+1 mV per cell over 0 to 70 °C at tt. Both grow with the cell count.
 
 2. Zero-TC voltage of one cell
 ------------------------------
@@ -64,7 +73,16 @@ TC near 0.36 V. A single cell at 0.35 V would need a logarithm term of about
 
 The same sweep at ss and ff shows that one cell's voltage moves by about
 +16 mV at ss and -13 mV at ff for this pair. Five cells add these shifts,
-which is the untrimmed process spread of section 4.
+which was the untrimmed process spread of the first core (doc/failures.rst,
+F3).
+
+The sweep held the leaker at 2.5 µm fingers. The kit moves the width term of
+each threshold apart from the length terms, so the leaker's finger width
+changes both VREF0 and the corner shift of every cell. With 0.5 µm leaker
+fingers the four cells of the chosen stack reach zero TC near 0.35 V, about
+87 mV per cell. Narrow NMOS fingers move a cell up at ss and down at
+ff, wide fingers the other way, so a stack of both kinds can be centred. The
+stack search of section 6 holds value, drift and spread together.
 
 3. PSRR of the core and of the buffer
 -------------------------------------
@@ -72,14 +90,15 @@ which is the untrimmed process spread of section 4.
 VDD reaches the stack only through the leaker's output conductance. The stack
 has a small-signal resistance of
 
-    rstack = 5·nN·UT / I1
+    rstack = 4·nN·UT / I1
 
-(16 MΩ at tt, 1.3 GΩ at ss and 0 °C). A change of the leaker's VSD by ΔVSD
-changes I1 through DIBL by η·ΔVSD/(nP·UT), so the output moves by
+(about 6 MΩ at tt and 600 MΩ at ss and 0 °C for the four-cell stack). A
+change of the leaker's VSD by ΔVSD changes I1 through DIBL by
+η·ΔVSD/(nP·UT), so the output moves by
 
-    ΔVREFC = 5·(nN/nP)·η·ΔVSD
+    ΔVREFC = 4·(nN/nP)·η·ΔVSD
 
-which is about 0.35·ΔVSD for the 0.13 µm leaker. The cascode sets
+which is a few tenths of ΔVSD for the 0.13 µm leaker. The cascode sets
 VSD = VSG(MBIAS) + VSG(MSHIFT) - VSG(MCAS), so VSD is independent of VDD as
 long as IU is. The NMOS cascode MNCAS holds MMIRROR's drain, so IU no longer
 follows VDD, and what is left is the output conductance of MCAS and MNCAS. In
@@ -88,62 +107,194 @@ PSRR = 1/(1 + gmn·rdsp). Here the leaker's rds is multiplied by the cascode's
 gain, and the bias branch's own rds by MNCAS's gain, so the DC rejection is
 that of two cascoded conductances in series.
 
-At higher frequency the cascode's drain capacitance to VDD (junction and
-overlap, about 15 fF) works against rstack. At ss and 0 °C this alone gave
-27 dB at 100 Hz (doc/failures.rst, F5). The 0.6 pF CFILTER on VREFC divides it
-down. The buffer adds its own rejection of about 90 dB at DC and 100 Hz
+At higher frequency any capacitance from a node that follows VDD into VREFC
+works against rstack: the cascode's drain junction and overlap, and in the
+drawn blocks the wiring. At ss and 0 °C a coupling Cc gives about
+Cc/Ctotal at 100 Hz, with Ctotal about 2.5 pF on VREFC, so 100 fF of wiring
+alone costs 28 dB (doc/failures.rst, F5 and F37). The 1.35 pF CFILTER on
+VREFC divides the coupling down, and the drawn core keeps VREFC's wiring
+shielded from VDD (0.8 fF). PSRR at 100 Hz is 41 dB at ss on the extracted
+blocks (bench psrr). The buffer adds its own rejection of about 90 dB at DC and 100 Hz
 (bench/block/vref_buf_psrr.spice).
 
 4. Operating points
 -------------------
 
-The table gives core and buffer operating points at the three corners of the
-specification, from an operating point of core, buffer and 5 pF load alone
-(the deck of bench mismatch with no mismatch, run by signoff sim with
---samples 0, and the same netlists printed node by node).
+The table gives the operating point of the core at the three corners of the
+specification, with the buffer and the start-up's devices on VREFC as loads
+(make core-bowl, line "core N"). IU is read from a unit mirror of VBP. The
+lower rows are figures of the whole circuit from signoff sim of benches tc,
+line, psrr and mismatch (30 samples, at tt only) on the schematic netlists.
+They were run in a copy of the project with the start-up as last committed,
+and with the benches' nodesets extended to the core's inner nodes (CELL1 to
+CELL3 and LEAK) from a settled operating point, because without them the
+operating point at ss fell back to a transient one in a wrong state.
 
 ===================== ========= ========= =========
 Figure                tt 1.2 V  ss 1.08 V ff 1.32 V
                       27 °C     0 °C      70 °C
 ===================== ========= ========= =========
-VREFC (V)             0.3601    0.5107    0.2677
-VREF (V)              0.3573    0.5062    0.2667
-Buffer offset (mV)    -2.9      -4.4      -1.1
-Leakage I1 (nA)       10.5      0.14      538
-Unit current IU (nA)  9.2       5.1       40
-Leaker VSD (V)        0.31      0.45      0.20
-Core current (nA)     19.7      5.3       578
-Buffer current (nA)   111       61        487
+VREFC (V)             0.3464    0.3607    0.3555
+VREF (V)              0.3436    0.3574    0.3538
+Buffer offset (mV)    -2.7      -3.3      -1.6
+Core current (nA)     37.8      1.74      1706
+Unit current IU (nA)  8.5       1.44      65.1
+Box TC (ppm/°C)       186       599       302
+Line (%/V)            0.099     0.367     0.178
+PSRR at 100 Hz (dB)   68.1      36.6      65.4
+Sigma of VREF (%)     0.73
 ===================== ========= ========= =========
+
+With the present start-up and the core and start-up simulated from their
+merged extractions, the same benches give a box TC of 192, 422 and 296
+ppm/°C, a line sensitivity of 0.106, 0.604 and 0.177 %/V, a PSRR at 100 Hz
+of 63.4, 41.2 and 65.4 dB at tt, ss and ff, and a sigma of 0.46 % at tt
+(signoff sim, the runs of section 5).
+
+The core's current and IU follow the leakage over temperature at every corner.
+The table gives both ends of 0 to 70 °C (make core-bowl, line "core N at 0 and
+70 C").
+
+========= ================= ================== =============== ================
+Corner    Core at 0 °C (nA) Core at 70 °C (nA) IU at 0 °C (nA) IU at 70 °C (nA)
+========= ================= ================== =============== ================
+tt 1.2 V  11.1              233                3.9             26.1
+ss 1.08 V 1.74              28.5               1.44            11.2
+ff 1.32 V 116               1706               16.2            65.1
+========= ================= ================== =============== ================
 
 The ladder ratio is set from these values. The rising trip is
 (VREF - 3 mV)/k, with the comparator's systematic offset of 3 mV
-(bench/block/bod_ramp.spice). With k = 35/93 the trip is 0.94 V at tt. The
-same ratio gives 1.34 V at ss and 0.70 V at ff, and no ratio serves both
-(section 5 and doc/failures.rst, F3).
+(bench/block/bod_ramp.spice). VREF spans 0.3436 to 0.3574 V over the corners,
+and k = 0.374 puts the trip at 0.911 V at tt, 0.948 V at ss and 0.938 V at ff,
+centred on 0.93 V. The present k = 35/93 gives 0.905, 0.942 and 0.932 V, also
+inside the window.
 
 5. Budget
 ---------
 
 The table carries each entry of the output error in millivolts at the tt
-output of 0.357 V, with the figure that a run gave where there is one.
+output of 0.343 V, with the figure that a run gave. Every figure is from
+signoff sim of the bench named on 2026-12-25, with the core and the start-up
+simulated from their merged extractions.
 
 ============================= ==================== ========================== ====================
 Entry                         Budget               Figure (run)               Row it serves
 ============================= ==================== ========================== ====================
-Core and buffer mismatch      3.5 mV (1 %)         3.2 mV sigma (mismatch,    sigma
-                                                   30 samples at tt)
-Buffer offset, systematic     in the trim          -2.9 mV at tt (operating   function_typ
+Core and buffer mismatch      3.4 mV (1 %)         1.6 mV sigma, 0.46 %       sigma
+                                                   (mismatch, 30 samples)
+Buffer offset, systematic     in the trim          -2.8 mV at tt (operating   function_typ
                                                    point)
-Temperature drift, box        5.0 mV (200 ppm/°C)  6.3 mV at tt (tc)          tc
-Line, 1.08 to 1.32 V          2.5 mV (3 %/V)       0.19 mV at tt (line)       line
-PSRR at 100 Hz                30 dB                61 dB at tt, 36 dB at ss   psrr_100hz
-                                                   (psrr)
-Noise 0.1 to 10 Hz            30 µV                55 µV at tt (noise)        noise (stretch)
-Process spread, untrimmed     0.30 to 0.42 V       0.27 to 0.51 V (tc, at ff  function, vref_max,
-                                                   and ss)                    pg_rise
+Temperature drift, box        4.8 mV (200 ppm/°C)  4.6 mV at tt, 10.4 mV at   tc
+                                                   ss, 7.3 mV at ff (tc)
+Line, 1.08 to 1.32 V          2.5 mV (3 %/V)       0.09 mV at tt, 0.52 mV at  line
+                                                   ss (line)
+PSRR at 100 Hz                30 dB                63 dB at tt, 41 dB at ss,  psrr_100hz
+                                                   65 dB at ff (psrr)
+Noise 0.1 to 10 Hz            30 µV                24.4 µV at tt, 32.4 µV at  noise (stretch)
+                                                   ss (noise)
+Process spread, untrimmed     0.30 to 0.42 V       0.343 to 0.354 V (top)     function, vref_max,
+                                                                              pg_rise
+Start-up release margin       above 0 at mean      2.7 mV at mean less 3      release_margin
+                              less 3 sigma         sigma (release, 30
+                                                   samples at tt)
 ============================= ==================== ========================== ====================
 
-The temperature drift and the process spread are over budget. The drift is
-the stack's curvature (doc/failures.rst, F7) and the spread is the cells'
-threshold difference (F3). Both are carried on signoff/pending.
+The temperature drift is over budget at ss and ff. It is the leaker's gate
+current into its drain at the cold end together with the thresholds' own
+curvature (doc/failures.rst, F20 and F22), and it stays on signoff/pending.
+
+6. Stack search
+---------------
+
+The stack was chosen by make stack-search (bench/stack_search.tcl), a recorded
+search outside CI. Every candidate is the whole core with its cascode and
+bias branch, loaded on VREFC by the buffer and the start-up's sense devices
+(bench/stack_search_loads.spice), gate current included. Each run sweeps 0 to
+70 °C in 5 °C steps at tt 1.2 V, ss 1.08 V and ff 1.32 V, one candidate to a
+deck, three decks at a time. A run is refused when its operating point fell
+back to a transient one, when the leaker current is below 1 pA, or when the
+curve jumps by more than 3 mV between neighbouring temperatures. The mirror
+MMIRROR is placed on the cell node nearest 0.144 V and scaled for IU near
+9 nA.
+
+The search runs in four steps. Uniform stacks of every leaker, cell kind and
+count are first run at tt at 100 µm per cell and then, at the width that puts
+them on 0.353 V, at every corner. Two-kind stacks of the same leaker and count
+are predicted as the weighted mean of two uniform curves, since both sit at
+the same cell voltage, and the best 200 are run. The best 16 are then run with
+their cell widths moved by -10 to +10 % and with their two kinds swapped.
+Candidates are ranked rows first. A missed row (VREF at tt outside 0.340 to
+0.360 V, any value outside 0.305 to 0.415 V, corner spread over 1.25, TC at tt
+over 200 ppm/°C) costs 1000 and its distance, and the worst box TC over the
+corners ranks the rest. The five best families are run under mismatch.
+
+The search shows a trade that no size removes. Of the 1637 stacks it
+simulated at every corner, 15 have a box TC at tt under 200 ppm/°C, all of
+them on leakers of 0.3 or 0.5 µm fingers, and none on leakers of 1 or 2.5 µm
+fingers. The 13 four-cell ones among them spread by 1.04 to 1.66 over the
+corners, the two six-cell ones by 2.6 and 4.3. Every one of the 15 keeps
+556 ppm/°C or more at ss, where the leaker's gate current lifts the cold end
+(doc/failures.rst, F20 and F22).
+
+The chosen stack is C006 below, a 0.13 µm leaker of 0.5 µm fingers over two
+cells of 0.16 µm by 0.2 µm fingers and two of 0.2 µm by 0.3 µm fingers. Like
+C001 to C008, it meets every row that the search holds except the TC at ss and
+ff, and of those eight it has the lowest area estimate of sigma. Scaling
+every device by one factor keeps the current density and so the voltages.
+Scaled by two, the core gave an output sigma of 0.86 % (signoff sim mismatch,
+30 samples), and scaled by three (cells rounded to whole fingers per unit)
+0.73 % at 38 nA of core current. The core of three times C006 is the one in
+section 4.
+
+.. stack-search-begin
+
+This section is generated by ``make stack-table`` from the raw tables of
+``make stack-search`` in build/stack_search and is rewritten on every run.
+
+The search covered 12 leaker kinds, 24 cell kinds and two to six cells.
+Of 1440 uniform stacks tried at tt, 1357 could be put on the
+target by their width and were run at every corner. 11417 two-kind stacks were
+predicted from them, 200 of those were run at every corner, and
+80 width and order variants of the best followed. Runs refused
+for a bad operating point: 1. The search ran 6586 decks in
+747 s on three ngspice processes.
+
+The table lists the 12 best simulated stacks by score. Each leaker and cell
+is given as length/finger width/total width in micrometres, the cells from
+the bottom of the stack up. Values are VREFC at each corner's own
+temperature, TC is the box value over 0 to 70 °C, and the current is the
+core's supply current at tt.
+
+==== ============== ================================== ======= ======= ======= ===== ===== ===== ======= ========= ==============
+Name Leaker         Stack                              tt (mV) ss (mV) ff (mV) TC tt TC ss TC ff max/min Core (nA) Sigma est. (%)
+==== ============== ================================== ======= ======= ======= ===== ===== ===== ======= ========= ==============
+C001 0.13/0.5/432.0 3x0.20/0.15/42.6+1x0.13/1.00/335.0 358.6   403.7   332.6   197   570   229   1.214   23.9      0.74
+C002 0.13/0.5/432.0 2x0.16/0.30/178.2+2x0.20/0.15/42.6 347.6   372.1   348.3   185   578   275   1.070   18.1      0.71
+C003 0.13/0.5/432.0 3x0.20/0.15/42.6+1x0.13/0.60/390.0 357.7   406.0   328.6   191   584   253   1.236   23.9      0.74
+C004 0.13/0.5/432.0 2x0.20/0.15/42.6+2x0.16/0.45/178.2 356.4   383.5   349.3   194   613   245   1.098   23.9      0.69
+C005 0.13/0.5/432.0 2x0.20/0.15/44.9+2x0.16/0.60/178.8 348.4   370.6   346.7   196   632   250   1.069   22.4      0.69
+C006 0.13/0.5/432.0 2x0.16/0.20/152.0+2x0.20/0.30/69.3 346.1   362.1   357.6   187   640   264   1.046   18.6      0.63
+C007 0.13/0.5/432.0 2x0.16/0.15/102.9+2x0.20/1.00/64.0 353.9   367.3   367.0   180   664   245   1.038   20.3      0.67
+C008 0.13/0.3/441.6 2x0.20/0.15/42.9+2x0.16/1.00/150.0 357.3   351.7   390.7   198   733   235   1.111   23.6      0.70
+C009 0.13/0.5/432.0 2x0.20/0.30/69.3+2x0.16/0.15/102.9 361.2   373.1   365.3   206   529   245   1.033   22.5      0.64
+C010 0.13/0.5/432.0 3x0.20/0.20/58.2+1x0.13/0.15/226.2 360.6   391.5   348.4   206   549   236   1.124   23.1      0.67
+C011 0.13/0.5/432.0 2x0.16/0.30/169.5+2x0.20/0.15/40.5 356.2   380.0   357.9   216   539   226   1.067   19.2      0.70
+C012 0.13/0.5/432.0 2x0.20/0.30/72.9+2x0.16/0.15/108.1 352.6   365.2   355.6   202   569   295   1.036   21.2      0.65
+==== ============== ================================== ======= ======= ======= ===== ===== ===== ======= ========= ==============
+
+The finalists were run under mismatch at tt, 1.2 V, 27 °C, each sample with
+its own fixed seed, core and buffer together. Sigma is in percent of the
+mean, for VREFC and for the buffered VREF.
+
+==== ================================== ======= ======= ========== =============== ========= ==============
+Name Stack                              Samples Refused VREFC (mV) Sigma VREFC (%) VREF (mV) Sigma VREF (%)
+==== ================================== ======= ======= ========== =============== ========= ==============
+C001 3x0.20/0.15/42.6+1x0.13/1.00/335.0 30      0       355.6      1.172           353.4     1.241
+C002 2x0.16/0.30/178.2+2x0.20/0.15/42.6 30      0       344.9      1.089           342.4     1.183
+C003 3x0.20/0.15/42.6+1x0.13/0.60/390.0 30      0       354.9      1.174           352.7     1.243
+C004 2x0.20/0.15/42.6+2x0.16/0.45/178.2 30      0       354.7      0.926           352.5     0.974
+C005 2x0.20/0.15/44.9+2x0.16/0.60/178.8 30      0       346.3      0.823           344.1     0.872
+==== ================================== ======= ======= ========== =============== ========= ==============
+
+.. stack-search-end

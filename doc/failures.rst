@@ -35,13 +35,14 @@ F3. Untrimmed process spread of the core
     ss and ff corners shift the threshold difference of each cell by about
     +16 and -13 mV (make cell-sweep at ss and ff), and five cells add the
     shifts together with the body effect. The same threshold difference sets
-    the cell's zero-TC voltage, so no sizing removes the spread. Three
-    designs were tried: six cells (scratch, 0.48 V at ss and 0.19 V at ff),
-    five cells with the cascode on VBP (scratch, 0.46 and 0.26 V) and the
-    present five cells with the cascoded bias branch (0.51 and 0.27 V).
-    Consequence: rows function, vref_max and pg_rise fail at ss and ff, and
-    PG never rises at ss at 1.08 V. Fix: none without trim, which is later
-    work. The rows stay on signoff/pending.
+    the cell's zero-TC voltage. Three designs were tried: six cells
+    (scratch, 0.48 V at ss and 0.19 V at ff), five cells with the cascode on
+    VBP (scratch, 0.46 and 0.26 V) and five cells with the cascoded bias
+    branch (0.51 and 0.27 V). The conclusion then drawn, that no sizing
+    removes the spread, rested on a sweep of 0.15 µm fingers only and was
+    wrong: the kit moves the width term of each threshold apart from its
+    length terms, so the finger width sets the sign of a cell's shift. Fix:
+    the stack search of F24.
 
 F4. Line sensitivity followed the bias branch (scratch)
     Line sensitivity was 3.1 %/V at ss and 3.0 %/V at ff. Cause: MMIRROR's
@@ -77,6 +78,81 @@ F8. Leaker finger width moved the output by 16 mV (bench mismatch)
     2.5 µm, and the output fell from 0.342 to 0.326 V. Cause: the narrow-width
     effect of the kit's PMOS. Fix: the schematic states the finger count
     (2.5 µm fingers).
+
+F20. Temperature bowl of the core (make core-bowl)
+     The five-cell core gave 0.3666, 0.3598 and 0.3642 V at 0, 35 and 70 °C
+     at tt, a bowl of 5.6 mV, and 0.5117, 0.4805 and 0.4889 V at ss, a bowl
+     of 19.8 mV. The run takes the suspected causes out one at a time.
+     Without the VREFC gate loads the bowl is 5.5 mV at tt and 19.3 mV at ss,
+     with the leaker held at 0.3 V it is 5.0 and 14.2 mV, and with every cell
+     held in saturation it is still 4.8 mV at tt. The leaker's own gate
+     current, from its gate at VDD into its drain, is 2.2 % of its drain
+     current at tt and 14.8 % at ss at 0 °C, and 0.1 and 0.4 % at 70 °C. In a
+     scratch copy of the models with swigate = 0 the bowl fell to 3.9 mV at
+     tt and 7.8 mV at ss. Cause: at ss, mainly the leaker's gate current,
+     raised by the 0.45 V across the leaker there, which lifts the cold end.
+     At tt, the thresholds' own curvature (about 1 mV per cell) and the same
+     gate current. The VREFC gate loads, the drift of KICK and the low drain
+     voltage of the cells are not the cause. Fix: four cells in place of five,
+     and a leaker of 0.5 µm fingers, whose higher VREF0 per cell allows the
+     fourth cell to go. The bowl is now 4.1 mV at tt and 11.3 mV at ss (make
+     core-bowl, line vrefc_n), and the box TC at tt is 186 ppm/°C (bench tc).
+     The ss bowl remains (F22).
+
+F21. IU tracking the leakage swamps the hot current (scratch)
+     The bias branch sets the leaker's VSD as VSG(MBIAS) + VSG(MSHIFT) -
+     VSG(MCAS). IU comes from MMIRROR, a 4 µm NMOS on CELL2, and does not
+     track I1 (IU/I1 is 0.9 at tt, 36 at ss and 0.07 at ff), so VSD runs from
+     0.20 V at ff to 0.45 V at ss and, through the leaker's DIBL, spreads the
+     output. A mirror that copies the bottom cell (same L and fingers, on
+     CELL1) tracked I1 at every corner and brought the five-cell core's
+     corner spread from 1.91 to 1.45 (ss VSD 0.26 V). It also made IU follow
+     I1 to 700 nA at ff and 70 °C, so that every bias of the IP would rise
+     tenfold when hot, and a stack search with it (scratch) found no stack
+     under 389 ppm/°C at ss. Not kept. MMIRROR stays a long device on CELL2,
+     resized to 0.81 µm for IU of 8.5 nA at tt.
+
+F22. Box TC above 200 ppm/°C at ss and ff (bench tc)
+     The present core gives 186 ppm/°C at tt, 599 at ss and 302 at ff. Three
+     attempts: five cells on a leaker of 2.5 µm fingers (the first core,
+     253, 920 and 280 ppm/°C, bench tc); four cells on a leaker of 0.5 µm
+     fingers, the best of the stack search of doc/error_budget.rst, section
+     6, where no stack with a TC at tt under 200 ppm/°C has less than
+     556 ppm/°C at ss (the present core); and the four-cell core with MSHIFT
+     widened from 4 to 8, 16 and 32 µm to lower the leaker's VSD at ss
+     (scratch, at two thirds of the present size, 603, 608 and 676 ppm/°C at
+     ss, ff worse). Cause: the leaker's gate current at ss and 0 °C (F20),
+     7 to 15 % of I1 for the leaker geometries that the kit allows at the VSD
+     of the bias branch, and 4 to 6 % at best with the VSD held at 0.12 to
+     0.2 V by an ideal source (scratch, where a four-cell stack still gave
+     238 ppm/°C at ss).
+     Consequence: row tc is missed at ss and ff. Fix: none in sizing. The
+     row stays on signoff/pending.
+
+F23. Operating point at ss lands in a wrong state (benches tc, line, psrr)
+     With the four-cell core (at two thirds of its present size), the
+     whole-circuit operating point at ss fell back to a transient one and
+     gave 0.416 V at 0 °C in bench tc (TC read as 2874 ppm/°C), 23.9 dB in
+     bench psrr and 10.2 %/V in bench line, and line at ff did not converge. Cause: the nodesets hold only VREFC, KICK
+     and VBP, and the cell nodes start far from their running values. Fix:
+     nodesets for CELL1 to CELL3 and LEAK near a settled operating point,
+     the same at every corner:
+
+         .nodeset v(xdut.vrefc)=0.355 v(vref)=0.352 v(xdut.kick)={vdd-0.58} v(xdut.vbp)={vdd-0.29}
+         .nodeset v(xdut.xcore.cell1)=0.07 v(xdut.xcore.cell2)=0.15 v(xdut.xcore.cell3)=0.248 v(xdut.xcore.leak)={vdd-0.29}
+
+     With them no run of tc, line or psrr at any corner fell back. They are
+     now in bench/running_top.spice and bench/running_blocks.spice, with the
+     start-up's and the comparator's flags (F29).
+
+F24. Corner spread of F3 centred (stack search)
+     The spread of F3 came from five cells of 0.15 µm fingers on a leaker of
+     2.5 µm fingers, whose width terms all move the same way at ss and ff.
+     Fix: a leaker of 0.5 µm fingers with two cells of 0.2 µm fingers, which
+     move up at ss, and two of 0.3 µm fingers, which move down. VREF is now
+     0.3436, 0.3574 and 0.3538 V at tt, ss and ff (make core-bowl), a spread
+     of 1.04, and one ladder ratio serves every corner (doc/error_budget.rst,
+     section 4).
 
 2. Buffer
 ---------
@@ -179,6 +255,71 @@ F18. Start-up never released after the swap (bench top, scratch)
      stage device of 0.15 µm by 10 µm, a quarter of the mirror. Release is
      at 0.28 ms at tt (bench top).
 
+F25. SU_ACTIVE glitched at the release (bench top at tt, scratch)
+     SU_ACTIVE fell, rose for 3 ns and fell again at the release, and PG
+     pulsed with it. Cause: SETTLED rises slowly, so the NAND output fell
+     slowly through the first inverter of the sharpener, and the switching
+     of the later stages and of the re-arm switch pushed it back across the
+     threshold once. Fix: the first stage of the sharpener is a Schmitt
+     trigger, which switches once (bench top, one SU_ACTIVE edge).
+
+F26. CLOSE never asserted at ff and 70 °C (bench top at ff, scratch)
+     With a 2 µm by 16 µm mirror, the mirror diode ran at a VGS of 33 mV,
+     about 1.1 UT, where its current still depends on its drain voltage. The
+     output device, at a larger drain voltage, copied 1.5 times the current
+     and held NEAR at 0.11 V, so the second stage never switched. Fix:
+     mirror and second-stage devices of 0.5 µm by 50 µm, whose VGS stays
+     above 4 UT (design review U8).
+
+F27. SETTLED rose too slowly at ss and 0 °C (bench top at ss, scratch)
+     With one reference finger (0.63 pA) against a 10 µm long sense mirror
+     that leaks 0.53 pA at rest, the flag node had 0.1 pA to rise with and
+     sat at 0.41 V of 1.08 V after 30 ms. The slow crossing also held the
+     flag's inverters in their high-gain region for milliseconds, and a 40 ms
+     run at ss did not finish in 30 minutes. Fix: sense diode and mirror
+     40 µm long, a reference of 16 fingers of the core leaker's 0.5 µm kind,
+     and a second equal reference switched in once settled, which snaps the
+     flag and doubles the threshold for falling back (design review U1). The
+     40 ms run at ss then took 112 s.
+
+F28. Layout parasitics delayed SETTLED twofold (vref_startup extracted)
+     SET_N carried 25 fF of wiring against the 1 fF estimate, and the drawn
+     start-up released at 29 ms at ss instead of 14 ms. Fix: sensitive nets
+     get empty tracks beside them in the channel, and the reference was
+     raised from two 2.5 µm fingers to sixteen 0.5 µm fingers (F27). The
+     whole circuit with both blocks drawn now releases at 19.4 ms at ss
+     (bench top).
+
+F29. Operating points fell back to the transient with the new start-up
+     (benches tc, line, psrr, noise)
+     The start-up's flags are levels set by picoampere leakers, and the
+     brown-out comparator has internal hysteresis, so gmin and source
+     stepping left them mid-rail or failed with a singular matrix on the
+     ladder. Fix: nodesets of the running state for every flag of the
+     start-up and the comparator (bench/running_top.spice). Every
+     operating-point bench now fails when its log shows the fallback
+     (tests/measure.test, op-1 and op-2).
+
+F30. The release sweep stopped at the release (bench release, scratch)
+     A DC sweep of the offset on the start-up's VREF input stopped with
+     "timestep too small" in 7 of 30 mismatch samples, at the offset where
+     CLOSE rises and the re-arm units join, since that switch is
+     regenerative. Fix: the offset is ramped in a transient at 10 mV/ms.
+
+F31. A DC sweep of the supply landed in a wrong state at ss (bench line)
+     Each point of the sweep after the first fell back to the transient
+     operating point, and an operating point at 1.2 V solved from the
+     1.08 V nodesets gave VREF = 0.16 V. Fix: the line bench holds the
+     supply at 1.08 V and then at 1.32 V in one transient and takes the mean
+     of each settled window after the release (0.60 %/V at ss).
+
+F32. Gate current of the re-arm units moved VREFC at release (bench top at
+     ss, scratch)
+     VREFC rose by 3 mV when the start-up released at ss, because the nine
+     2 µm by 2 µm re-arm units have their gates on VREFC and their drains
+     held at VSS while active. Fix: re-arm units of 1 µm by 1 µm, with the
+     same W/L and so the same re-arm threshold.
+
 5. Measurements
 ---------------
 
@@ -193,3 +334,46 @@ F19. PG's own edge read as PG below the trip (bench bod)
      leaves out the edge itself. tests/measure.test report-7 holds a slow
      edge that read 0.55 before the fix; report-2 still catches PG
      returning while the core starves.
+
+6. Layout
+---------
+
+F33. Magic reported success after a script error (make layout)
+     Magic exits 0 after an error in a sourced script, so a broken layout
+     left a stale GDS. Fix: layout/build.tcl sources each script under catch
+     and exits 1, and make checks that the GDS was written.
+
+F34. Stale .mag files were drawn over (make layout)
+     load read back .mag files left from the previous run and drew over
+     them, and the core came out 660 µm wide. Fix: cells are created with
+     cellname create, and the output folder is entered only to write.
+
+F35. Flat extraction too slow for the transient benches
+     signoff's extraction writes every finger as a transistor, 6 667 of
+     them in the core, and 2 ms of the split bench did not finish in 30
+     minutes. Fix: layout/merge.tcl merges the parallel fingers of each
+     group (make layout-merged), and the configuration simulates that
+     netlist through its extracted key. The merge moves VREFC by at most
+     1.4 mV against the flat extraction (at ss).
+
+F36. The merged core read 1.6 % of sigma (bench mismatch)
+     The first merge made each cell one instance, and the kit draws
+     mismatch once per instance, so each cell carried a single unit's draw.
+     Fix: a group that the schematic holds as N unit instances (or m copies)
+     is written as N equal instances again. Sigma is then 0.46 % at tt.
+
+F37. Wiring coupled VDD into VREFC (bench psrr at ss)
+     PSRR at 100 Hz at ss was 31.7 dB with both blocks as schematics and
+     27.7 dB with both drawn. The core's VREFC and VDD straps ran side by
+     side for 700 µm (104 fF), and in the start-up the VREFC gate buses of
+     the pair ran next to the VDD tie strips (28 fF). Fix: a VSS strap
+     between VREFC and every strap that follows the supply, and VREFC
+     trunks kept a pitch away from VDD (0.8 fF in the core, 16.9 fF left in
+     the start-up, most of it through the pair's n-well).
+
+F38. Four reports were lost in an edit of measure.tcl
+     A scripted replacement between two comment lines removed report_top,
+     report_current, report_tc and report_line. The known-answer tests did
+     not cover them and still passed. Fix: the procedures were restored
+     from the committed file, and tests op-5 and top-1 now run the tc, line
+     and top reports on known answers.

@@ -323,6 +323,208 @@ test report-6 {a dips table without PG fails} -body {
     list $code [string match "*no column v(pg)*" $message]
 } -result {1 1}
 
+# ---- Running state ------------------------------------------------------------
+
+proc write_log {text} {
+    global scratch
+    set handle [open [file join $scratch run.log] w]
+    puts $handle $text
+    close $handle
+}
+
+test op-1 {a clean log passes, the transient fallback fails} -body {
+    write_log "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed"
+    set clean [catch {measure::require_direct_op $scratch}]
+    write_log "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully"
+    set fallback [catch {measure::require_direct_op $scratch} message]
+    list $clean $fallback $message
+} -result {0 1 {operating point reached only through the transient fallback}}
+
+test op-2 {a missing log fails} -body {
+    file delete [file join $scratch run.log]
+    measure::require_direct_op $scratch
+} -returnCodes error -match glob -result {no run log *}
+
+test op-3 {SU_ACTIVE high at either end of a sweep fails} -body {
+    list [catch {measure::require_released {1.2 1.2 1.2} {0.0 0.01 0.02}}] \
+        [catch {measure::require_released {1.2 1.2 1.2} {1.19 0.0 0.0}}] \
+        [catch {measure::require_released {1.2 1.2 1.2} {0.0 0.0 1.19}}] \
+        [catch {measure::require_released {} {}}]
+} -result {0 1 1 1}
+
+test op-4 {running-current band, with the source's sign} -body {
+    set env(SIGNOFF_PROCESS) tt
+    set env(SIGNOFF_TEMP) 27
+    set inside  [catch {measure::require_running_current -250e-9}]
+    set high    [catch {measure::require_running_current -600e-9}]
+    set low     [catch {measure::require_running_current -50e-9}]
+    set swapped [catch {measure::require_running_current 250e-9}]
+    set env(SIGNOFF_TEMP) 70
+    set hot     [catch {measure::require_running_current -250e-9}]
+    set env(SIGNOFF_PROCESS) nokit
+    set unknown [catch {measure::require_running_current -250e-9}]
+    unset env(SIGNOFF_PROCESS) env(SIGNOFF_TEMP)
+    set unset   [catch {measure::require_running_current -250e-9}]
+    list $inside $high $low $swapped $hot $unknown $unset
+} -result {0 1 1 1 1 1 1}
+
+# Supply 1.08 V to 28 ms, VREF 0.3500 V, then 1.32 V from 29 ms, VREF 0.3524 V,
+# with SU_ACTIVE at late_active from 29 ms.
+proc line_table {late_active} {
+    set rows {}
+    for {set i 0} {$i <= 400} {incr i} {
+        set t [expr {$i * 0.1e-3}]
+        if {$t <= 28e-3} {
+            lappend rows "$t 1.08 0.3500 0.0"
+        } elseif {$t >= 29e-3} {
+            lappend rows "$t 1.32 0.3524 $late_active"
+        } else {
+            lappend rows "$t 1.20 0.3512 0.0"
+        }
+    }
+    write_table line.txt "time v(vdd) v(vref) v(xdut.su_active)" $rows
+}
+
+test op-5 {tc and line refuse an unreleased start-up, and measure a released one} -body {
+    write_log "Note: Dynamic gmin stepping completed"
+    set rows {}
+    foreach t {0 35 70} v {0.360 0.350 0.357} { lappend rows "$t $v 1.2 0.0" }
+    write_table tc.txt "temp-sweep v(vref) v(vdd) v(xdut.su_active)" $rows
+    regexp {tc_ppm = (\S+)} [report tc $scratch] -> ppm
+    lset rows 1 "35 0.350 1.2 1.1"
+    write_table tc.txt "temp-sweep v(vref) v(vdd) v(xdut.su_active)" $rows
+    set held [string match "*start-up not released*" [report tc $scratch]]
+    line_table 0.0
+    regexp {ls_pct_v = (\S+)} [report line $scratch] -> line
+    line_table 1.0
+    set line_held [string match "*start-up not released*" [report line $scratch]]
+    # 10 mV over 0.35567 V and 70 C; 2.4 mV over 0.3512 V and 0.24 V
+    list [format %.0f $ppm] $held [format %.3f $line] $line_held
+} -result {402 1 2.847 1}
+
+# ---- Release margin -----------------------------------------------------------
+
+# Offset held at -60 mV for 1 ms, then ramped at 10 mV/ms; CLOSE steps up
+# once the offset reaches step_at, and falls again at fall_at if given.
+proc release_table {step_at {fall_at {}}} {
+    set rows {}
+    for {set i 0} {$i <= 1000} {incr i} {
+        set t [expr {$i * 10e-6}]
+        set offset [expr {$t < 1e-3 ? -60e-3 : -60e-3 + 10.0 * ($t - 1e-3)}]
+        set close [expr {$offset >= $step_at ? 1.2 : 0.0}]
+        if {$fall_at ne {} && $offset >= $fall_at} { set close 0.0 }
+        lappend rows "$t $offset 1.2 $close"
+    }
+    write_table release.txt "time offset v(vdd) v(xstartup.close)" $rows
+}
+
+test release-1 {margin is minus the offset at which CLOSE rises} -body {
+    write_log "Note: Dynamic gmin stepping completed"
+    release_table -8.125e-3
+    set below [lindex [report release $scratch] end]
+    release_table 5.125e-3
+    set above [lindex [report release $scratch] end]
+    list [format %.2f $below] [format %.2f $above]
+} -result {8.15 -5.15}
+
+test release-2 {CLOSE already high, or never high, fails} -body {
+    write_log "Note: Dynamic gmin stepping completed"
+    release_table -61e-3
+    set early [report release $scratch]
+    release_table 1.0
+    set never [report release $scratch]
+    list [string match "*asserted at the ramp's first offset*" $early] [string match "*never rose*" $never]
+} -result {1 1}
+
+test release-3 {the first rise counts, not a later one} -body {
+    write_log "Note: Dynamic gmin stepping completed"
+    set rows {}
+    for {set i 0} {$i <= 1000} {incr i} {
+        set t [expr {$i * 10e-6}]
+        set offset [expr {$t < 1e-3 ? -60e-3 : -60e-3 + 10.0 * ($t - 1e-3)}]
+        set close [expr {($offset >= -20e-3 && $offset < -15e-3) || $offset >= 4e-3 ? 1.2 : 0.0}]
+        lappend rows "$t $offset 1.2 $close"
+    }
+    write_table release.txt "time offset v(vdd) v(xstartup.close)" $rows
+    format %.0f [lindex [report release $scratch] end]
+} -result 20
+
+test release-4 {the transient fallback in the log fails} -body {
+    write_log "Note: Transient op started"
+    release_table -8.1e-3
+    string match "*transient fallback*" [report release $scratch]
+} -result 1
+
+# ---- Start-up under mismatch --------------------------------------------------
+
+# 10 us ramp to 1.2 V, VREF = 0.35 (1 - exp(-t / 1 ms)), SU_ACTIVE high from
+# 0.3 V of supply until 2 ms; PG high from 2.05 ms, and again at 3 ms if asked.
+proc su_mc_table {pulse} {
+    set rows {}
+    for {set i 0} {$i <= 4000} {incr i} {
+        set t [expr {$i * 10e-6}]
+        set supply [expr {min(1.2, 1.2 * $t / 10e-6)}]
+        set vref [expr {0.35 * (1 - exp(-$t / 1e-3))}]
+        set active [expr {$t < 2e-3 ? $supply : 0.0}]
+        set pg [expr {$t >= 2.05e-3 ? $supply : 0.0}]
+        if {$pulse && $t >= 2.5e-3 && $t < 3e-3} { set pg 0.0 }
+        lappend rows "$t $supply $vref $pg $active"
+    }
+    write_table top.txt "time v(vdd) v(vref) v(pg) v(xdut.su_active)" $rows
+}
+
+test su_mc-1 {release time, output at release and settling of a known start-up} -body {
+    su_mc_table 0
+    set printed [report su_mc $scratch]
+    foreach name {pg_rises release_ms vref_at_release_mv settle_ms} {
+        regexp "$name = (\\S+)" $printed -> found($name)
+    }
+    # 0.35 exp(-2) = 47.4 mV at release, ln(100) ms = 4.605 ms to 1 %, on a 10 us grid
+    list $found(pg_rises) [format %.2f $found(release_ms)] [format %.1f $found(vref_at_release_mv)] \
+        [format %.2f $found(settle_ms)]
+} -result {1 2.00 47.4 4.60}
+
+test su_mc-2 {a second PG rise is counted} -body {
+    su_mc_table 1
+    regexp {pg_rises = (\S+)} [report su_mc $scratch] -> rises
+    set rises
+} -result 2
+
+test su_mc-4 {the last release counts, and every fall is counted} -body {
+    su_mc_table 0
+    set rows {}
+    set handle [open [file join $scratch top.txt]]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        lassign $line t supply vref pg active
+        # SU_ACTIVE dips at 0.5 ms, then releases at 2 ms as before
+        if {$t >= 0.5e-3 && $t < 0.6e-3} { set active 0.0 }
+        lappend rows "$t $supply $vref $pg $active"
+    }
+    write_table top.txt [lindex $lines 0] $rows
+    set printed [report su_mc $scratch]
+    regexp {su_falls = (\S+)} $printed -> falls
+    regexp {release_ms = (\S+)} $printed -> release
+    list $falls [format %.2f $release]
+} -result {2 2.00}
+
+test su_mc-3 {a table without SU_ACTIVE fails} -body {
+    write_table top.txt "time v(vdd) v(vref) v(pg)" {"0 0 0 0" "1e-3 1.2 0.35 1.2"}
+    string match "*no column v(xdut.su_active)*" [report su_mc $scratch]
+} -result 1
+
+test top-1 {top reports output, PG during start-up and the release} -body {
+    su_mc_table 0
+    set printed [report top $scratch]
+    foreach name {vref_v pg_startup_frac pg_final_frac release_ms} {
+        regexp "$name = (\\S+)" $printed -> found($name)
+    }
+    list [format %.4f $found(vref_v)] [format %.2f $found(pg_startup_frac)] \
+        [format %.2f $found(pg_final_frac)] [format %.2f $found(release_ms)]
+} -result {0.3500 0.00 1.00 2.00}
+
 # failures of these known-answer tests fail the build
 set failed $tcltest::numTests(Failed)
 cleanupTests

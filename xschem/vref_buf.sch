@@ -6,6 +6,7 @@ S {}
 E {}
 T {vref_buf.sch : unity-gain output buffer, PMOS input OTA} -500 -520 0 0 0.4 0.4 {}
 T {-----------------------------------------------------------------} -500 -490 0 0 0.3 0.3 {}
+T {Hand-maintained. A script wrote the first version, and no generator is kept} -500 -460 0 0 0.2 0.2 {}
 T {pair bulk in its own well at TAIL, no body effect} -260 -220 0 0 0.2 0.2 {}
 C {iopin.sym} -500 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -500 -370 0 0 {name=p2 lab=VSS}

@@ -1,0 +1,45 @@
+hairline-vref release: start-up release margin over its own threshold
+* ------------------------------------------------------------------------------
+* release.spice : CLOSE threshold against the settled output
+* ------------------------------------------------------------------------------
+
+* ---- Supply ------------------------------------------------------------------
+Vsupply   supply    0         {vdd}
+Rsupply   supply    vdd       10
+
+* ---- DUT and loads -----------------------------------------------------------
+* The start-up reads VREF through Voffset, which ramps from well below the
+* release threshold upwards at 10 mV/ms, so the first rise of CLOSE is the
+* release with the re-arm units still parked. A transient, because the
+* release is regenerative and a DC sweep stops at it.
+xcore     vdd       0         vrefc     vbp       kick      vref_core
+xbuffer   vdd       0         vrefc     vref      vbp       vref_buf
+xstartup  vdd       0         vbp       vrefc     vref_seen kick      su_active  vref_startup
+Voffset   vref_seen vref      pwl(0 -60m 1m -60m 10m 30m)
+xload     vref      0         cap_cmim  w=57.7u   l=57.7u   m=1
+
+* ---- Operating point ---------------------------------------------------------
+* The sweep starts with CLOSE low, so the start-up is held active with
+* every other flag asserted.
+.include running_blocks.spice
+.nodeset v(su_active)={vdd}
+.nodeset v(xstartup.run_b)=0       v(xstartup.run)={vdd}       v(xstartup.inject)=0
+.nodeset v(xstartup.fed_n)={vdd}   v(xstartup.fed_b)=0         v(xstartup.fed)={vdd}
+.nodeset v(xstartup.slew)=0        v(xstartup.set_n)={vdd}     v(xstartup.set_b)=0
+.nodeset v(xstartup.settled)={vdd} v(xstartup.far_flag)={vdd}  v(xstartup.close)=0
+.nodeset v(xstartup.active_raw)={vdd} v(xstartup.active_b)=0   v(xstartup.active_c)={vdd}
+.nodeset v(xstartup.active_d)=0
+.nodeset v(xstartup.ref_hys)={vdd} v(xstartup.feds1)={vdd-0.3}  v(xstartup.feds2)={vdd-0.6}
+.nodeset v(xstartup.tail)=0.75     v(xstartup.near)=0.02         v(xstartup.mirror)=0.15
+.option method=gear maxord=1 trtol=1 reltol=1e-4 abstol=1e-14 chgtol=1e-18
+
+* ---- Control -----------------------------------------------------------------
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+tran 10u 10m 0 10u
+let offset = v(vref_seen) - v(vref)
+wrdata release.txt offset v(vdd) v(xstartup.close)
+.endc
+.end

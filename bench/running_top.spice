@@ -1,0 +1,30 @@
+* ------------------------------------------------------------------------------
+* running_top.spice : nodesets of the running state, whole circuit
+* ------------------------------------------------------------------------------
+
+* The core has a zero-current state, and the start-up's flags are levels that
+* the solver can leave mid-rail, so every operating point starts from the
+* state that a settled transient ends in. vstart is the supply at the first
+* point solved, which a deck that sweeps the supply sets itself.
+
+* ---- Core and buffer -----------------------------------------------------------
+.nodeset v(xdut.vrefc)=0.355          v(vref)=0.352                   v(xdut.kick)={vstart-0.58}
+.nodeset v(xdut.vbp)={vstart-0.29}       v(xdut.xcore.leak)={vstart-0.29}
+.nodeset v(xdut.xcore.cell1)=0.07     v(xdut.xcore.cell2)=0.15        v(xdut.xcore.cell3)=0.248
+
+* ---- Start-up, released ------------------------------------------------------------
+.nodeset v(xdut.su_active)=0          v(pg)={vstart}
+.nodeset v(xdut.xstartup.run_b)=0     v(xdut.xstartup.run)={vstart}      v(xdut.xstartup.inject)=0
+.nodeset v(xdut.xstartup.fed_n)={vstart} v(xdut.xstartup.fed_b)=0        v(xdut.xstartup.fed)={vstart}
+.nodeset v(xdut.xstartup.slew)=0      v(xdut.xstartup.set_n)={vstart}    v(xdut.xstartup.set_b)=0
+.nodeset v(xdut.xstartup.settled)={vstart} v(xdut.xstartup.far_flag)=0   v(xdut.xstartup.close)={vstart}
+.nodeset v(xdut.xstartup.active_raw)=0 v(xdut.xstartup.active_b)={vstart} v(xdut.xstartup.active_c)=0
+.nodeset v(xdut.xstartup.active_d)={vstart}
+.nodeset v(xdut.xstartup.ref_hys)={vstart} v(xdut.xstartup.feds1)={vstart-0.3} v(xdut.xstartup.feds2)={vstart-0.6}
+.nodeset v(xdut.xstartup.tail)=0.75   v(xdut.xstartup.near)=0.5       v(xdut.xstartup.mirror)=0.15
+.nodeset v(xdut.xstartup.wide)=0.5    v(xdut.xstartup.trigp)={vstart}    v(xdut.xstartup.trign)=0
+
+* ---- Brown-out comparator, supply good ------------------------------------------
+.nodeset v(xdut.bod_ok)={vstart}         v(xdut.vdiv)={vstart*35/93}
+.nodeset v(xdut.xcompare.tail)=0.75   v(xdut.xcompare.first)=0.05     v(xdut.xcompare.mirror)=0.15
+.nodeset v(xdut.xcompare.hold)=0.02

@@ -1,0 +1,149 @@
+# ------------------------------------------------------------------------------
+# merge.tcl : parallel fingers of an extracted netlist merged for simulation
+# ------------------------------------------------------------------------------
+
+# Usage: tclsh layout/merge.tcl EXTRACTED.spice MERGED.spice SCHEMATIC.spice
+#
+# Magic writes every finger as its own transistor, which makes a drawn core
+# of a few thousand fingers slow in long transients. Fingers with the same
+# model, terminals, length and other parameters become one instance with the
+# summed width and junction areas and ng set to the finger count, so each
+# finger keeps its width in the model. Source and drain are put in a fixed
+# order first, since Magic alternates them. Every other line, the wiring
+# capacitance included, is copied unchanged.
+#
+# The kit draws mismatch once per instance, so a group that the schematic
+# holds as N parallel unit instances is written as N equal instances again.
+# One merged instance would carry a single unit's draw for the whole group.
+
+proc value {text} {
+    set scale {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp -nocase {^([-+0-9.eE]+)([a-z]*)$} $text -> number suffix]} {
+        error "merge: cannot read the number $text"
+    }
+    set suffix [string tolower $suffix]
+    foreach {unit factor} $scale {
+        if {[string match $unit* $suffix]} {
+            return [expr {$number * $factor}]
+        }
+    }
+    return [expr {double($number)}]
+}
+
+lassign $argv input_path output_path schematic_path
+if {$input_path eq "" || $output_path eq "" || $schematic_path eq ""} {
+    puts stderr "usage: tclsh merge.tcl EXTRACTED.spice MERGED.spice SCHEMATIC.spice"
+    exit 1
+}
+
+# ---- Unit counts of the schematic ---------------------------------------------------
+# Parallel instances of one model on the same gate, drain and source (in
+# either order), each counted m times, keyed in lower case as Magic names
+# the nets.
+proc terminals_key {model drain gate source} {
+    set pair [lsort [list [string tolower $drain] [string tolower $source]]]
+    return [list [string tolower $model] [string tolower $gate] {*}$pair]
+}
+
+set units {}
+set handle [open $schematic_path]
+foreach line [split [read $handle] \n] {
+    set fields [regexp -all -inline {\S+} $line]
+    if {[string match -nocase x* [lindex $fields 0]] && [regexp {^sg13_(lv|hv)_(n|p)mos$} [lindex $fields 5]]} {
+        lassign $fields name drain gate source bulk model
+        set copies 1
+        regexp -nocase {\sm=([0-9]+)} $line -> copies
+        dict incr units [terminals_key $model $drain $gate $source] $copies
+    }
+}
+close $handle
+
+# ---- Read, joining continuation lines ---------------------------------------------
+
+set handle [open $input_path]
+set lines {}
+foreach line [split [read $handle] \n] {
+    if {[string match +* $line] && [llength $lines]} {
+        lset lines end "[lindex $lines end] [string range $line 1 end]"
+    } else {
+        lappend lines $line
+    }
+}
+close $handle
+
+# ---- Group the fingers ------------------------------------------------------------
+
+set groups {}
+set others {}
+set fingers 0
+foreach line $lines {
+    set fields [regexp -all -inline {\S+} $line]
+    if {![string match -nocase x* [lindex $fields 0]] || ![regexp {^sg13_(lv|hv)_(n|p)mos$} [lindex $fields 5]]} {
+        lappend others $line
+        continue
+    }
+    lassign $fields name drain gate source bulk model
+    set parameters {}
+    foreach pair [lrange $fields 6 end] {
+        lassign [split $pair =] key text
+        dict set parameters [string tolower $key] $text
+    }
+    foreach key {w as ad ps pd} {
+        dict set numbers $key [expr {[dict exists $parameters $key] ? [value [dict get $parameters $key]] : 0.0}]
+        dict unset parameters $key
+    }
+    set count [expr {[dict exists $parameters ng] ? int([value [dict get $parameters ng]]) : 1}]
+    dict unset parameters ng
+    if {[string compare $drain $source] > 0} {
+        lassign [list $source $drain] drain source
+        lassign [list [dict get $numbers ad] [dict get $numbers as]] as ad
+        lassign [list [dict get $numbers pd] [dict get $numbers ps]] ps pd
+        dict set numbers as $as
+        dict set numbers ad $ad
+        dict set numbers ps $ps
+        dict set numbers pd $pd
+    }
+    set key [list $model $drain $gate $source $bulk [lsort -stride 2 $parameters]]
+    if {![dict exists $groups $key]} {
+        dict set groups $key [dict create w 0.0 as 0.0 ad 0.0 ps 0.0 pd 0.0 ng 0]
+    }
+    foreach field {w as ad ps pd} {
+        dict set groups $key $field [expr {[dict get $groups $key $field] + [dict get $numbers $field]}]
+    }
+    dict set groups $key ng [expr {[dict get $groups $key ng] + $count}]
+    incr fingers $count
+}
+
+# ---- Write ------------------------------------------------------------------------
+
+set handle [open $output_path w]
+puts $handle "* generated by layout/merge.tcl from $input_path"
+set index 0
+foreach line $others {
+    puts $handle $line
+    if {[string match -nocase .subckt* $line]} {
+        dict for {key sums} $groups {
+            lassign $key model drain gate source bulk parameters
+            set extra [lmap {name text} $parameters {format %s=%s $name $text}]
+            set copies 1
+            set unit_key [terminals_key $model $drain $gate $source]
+            if {[dict exists $units $unit_key]} {
+                set copies [dict get $units $unit_key]
+            }
+            if {[dict get $sums ng] % $copies != 0} {
+                error "merge: $drain $gate $source has [dict get $sums ng] fingers, not a multiple of $copies units"
+            }
+            for {set copy 0} {$copy < $copies} {incr copy} {
+                puts $handle [format "XM%d %s %s %s %s %s w=%.6gu ng=%d as=%.6gp ad=%.6gp ps=%.6gu pd=%.6gu %s" \
+                    $index $drain $gate $source $bulk $model \
+                    [expr {[dict get $sums w] * 1e6 / $copies}] [expr {[dict get $sums ng] / $copies}] \
+                    [expr {[dict get $sums as] * 1e12 / $copies}] [expr {[dict get $sums ad] * 1e12 / $copies}] \
+                    [expr {[dict get $sums ps] * 1e6 / $copies}] [expr {[dict get $sums pd] * 1e6 / $copies}] \
+                    [join $extra]]
+                incr index
+            }
+        }
+    }
+}
+close $handle
+puts "merge: $fingers fingers into $index transistors"

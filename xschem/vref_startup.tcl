@@ -1,0 +1,173 @@
+# ------------------------------------------------------------------------------
+# vref_startup.tcl : writes vref_startup.sch from its device table
+# ------------------------------------------------------------------------------
+#
+# tclsh xschem/vref_startup.tcl > xschem/vref_startup.sch
+#
+# The start-up is regular (inverter chains, unit stacks), so its schematic is
+# typed out from the table below. Edit the table, never the .sch.
+
+set title "vref_startup.sch : start-up, release and re-arm of the core"
+set ports {VDD VSS VBP VREFC VREF KICK SU_ACTIVE}
+
+# ---- Device table ----------------------------------------------------------------
+# group title, then rows of: name kind size nets comment
+# kind nmos/pmos: size {w l ng m}, nets {d g s b}
+# kind cmim:      size {w l},      nets {top bottom}
+# kind wire:      size {value},    nets {node}
+set groups {
+    {"Comparator, VREF against VREFC" {
+        {MTAIL1  pmos {1u 2u 1 1}    {TAIL1 VBP VDD VDD}        "tail of four units in series, IU/4"}
+        {MTAIL2  pmos {1u 2u 1 1}    {TAIL2 VBP TAIL1 VDD}      ""}
+        {MTAIL3  pmos {1u 2u 1 1}    {TAIL3 VBP TAIL2 VDD}      ""}
+        {MTAIL4  pmos {1u 2u 1 1}    {TAIL VBP TAIL3 VDD}       ""}
+        {MPAIRV  pmos {2u 2u 1 5}    {MIRROR VREF TAIL VDD}     "5 units on VREF against 8 on VREFC: releases 13 to 17 mV below VREFC"}
+        {MPAIRC  pmos {2u 2u 1 8}    {NEAR VREFC TAIL VDD}      "4 um2 units for 1.2 mV of offset sigma"}
+        {MWIDE   pmos {1u 1u 1 9}    {WIDE VREFC TAIL VDD}      "9 more units of the same W/L once released: re-arms near 40 mV, small gate on VREFC"}
+        {MWIDESW pmos {0.5u 0.13u 1 1} {NEAR ACTIVE_RAW WIDE VDD} "joins WIDE to NEAR when released"}
+        {MWIDEDUMP nmos {0.5u 0.13u 1 1} {WIDE ACTIVE_RAW VSS VSS} "WIDE to VSS while active, keeps the tail split"}
+        {MMIRROR1 nmos {0.5u 50u 1 1} {MIRROR MIRROR VSS VSS}   "W/L 1/100: VGS above 4 UT at ff and 70 C"}
+        {MMIRROR2 nmos {0.5u 50u 1 1} {NEAR MIRROR VSS VSS}     ""}
+        {MLOAD1  pmos {1u 2u 1 1}    {LOAD1 VBP VDD VDD}        "second stage load, IU/4"}
+        {MLOAD2  pmos {1u 2u 1 1}    {LOAD2 VBP LOAD1 VDD}      ""}
+        {MLOAD3  pmos {1u 2u 1 1}    {LOAD3 VBP LOAD2 VDD}      ""}
+        {MLOAD4  pmos {1u 2u 1 1}    {FAR_FLAG VBP LOAD3 VDD}   ""}
+        {MGAIN   nmos {0.5u 50u 1 1} {FAR_FLAG NEAR VSS VSS}    "same size as the mirror"}
+        {MCLOSEP pmos {0.5u 0.13u 1 1} {CLOSE FAR_FLAG VDD VDD} ""}
+        {MCLOSEN nmos {0.5u 0.13u 1 1} {CLOSE FAR_FLAG VSS VSS} ""}
+    }}
+    {"Core running, and the kick" {
+        {MRUNUP  pmos {4u 0.13u 2 1} {RUN_B VDD VDD VDD}        "leaker pull-up, RUN near 0.1 V of VREFC"}
+        {MRUNDN  nmos {0.15u 0.13u 1 1} {RUN_B VREFC VSS VSS}   ""}
+        {CRUNUP  cmim {5u 5u}        {VDD RUN_B}                "RUN_B follows a fast ramp"}
+        {MRUNP   pmos {0.5u 0.13u 1 1} {RUN RUN_B VDD VDD}      ""}
+        {MRUNN   nmos {0.5u 0.13u 1 1} {RUN RUN_B VSS VSS}      ""}
+        {MINJP   pmos {0.5u 0.13u 1 1} {INJECT RUN VDD VDD}     ""}
+        {MINJN   nmos {0.5u 0.13u 1 1} {INJECT RUN VSS VSS}     ""}
+        {MPULL   nmos {0.5u 0.13u 1 1} {KICK INJECT VREFC VSS}  "ties the cascode gate to VREFC until RUN"}
+    }}
+    {"Supply headroom over the core" {
+        {MFEDD1  pmos {0.3u 1u 1 1}  {FEDS1 FEDS1 VDD VDD}      "two diodes: FED at VDD - VREFC of 0.27 to 0.43 V"}
+        {MFEDD2  pmos {0.3u 1u 1 1}  {FEDS2 FEDS2 FEDS1 VDD}    ""}
+        {MFEDP   pmos {0.3u 1u 1 1}  {FED_N VREFC FEDS2 VDD}    "sense, gate on VREFC"}
+        {MFEDN   nmos {1u 0.13u 1 1} {FED_N VSS VSS VSS}        "leaker pull-down, tracks the sense over corners"}
+        {MFEDBP  pmos {0.5u 0.13u 1 1} {FED_B FED_N VDD VDD}    ""}
+        {MFEDBN  nmos {0.5u 0.13u 1 1} {FED_B FED_N VSS VSS}    ""}
+        {MFEDP2  pmos {0.5u 0.13u 1 1} {FED FED_B VDD VDD}      ""}
+        {MFEDN2  nmos {0.5u 0.13u 1 1} {FED FED_B VSS VSS}      ""}
+    }}
+    {"Core settled, VREFC no longer rising" {
+        {CSENSE  cmim {18u 18u}      {VREFC SLEW}               "0.5 pF, about a third of VREFC's charging current"}
+        {MSLEWD  nmos {0.15u 40u 1 1} {SLEW SLEW VSS VSS}       "long: rest leakage a fifth of the reference"}
+        {MSLEWM  nmos {0.15u 40u 1 1} {SET_N SLEW VSS VSS}      ""}
+        {MCLAMP  nmos {0.15u 0.13u 1 1} {VSS VSS SLEW VSS}      "holds SLEW near VSS while VREFC falls"}
+        {MREF    pmos {8u 0.13u 16 1} {SET_N VDD VDD VDD}       "16 fingers of the core leaker's 0.5 um kind, 1/162 of it"}
+        {MREFHYS pmos {8u 0.13u 16 1} {REF_HYS VDD VDD VDD}     "doubles the reference once settled: snap and hysteresis"}
+        {MREFSW  pmos {0.5u 0.13u 1 1} {SET_N SET_B REF_HYS VDD} ""}
+        {MSETP   pmos {0.5u 0.13u 1 1} {SET_B SET_N VDD VDD}    ""}
+        {MSETN   nmos {0.5u 0.13u 1 1} {SET_B SET_N VSS VSS}    ""}
+        {MSETP2  pmos {0.5u 0.13u 1 1} {SETTLED SET_B VDD VDD}  ""}
+        {MSETN2  nmos {0.5u 0.13u 1 1} {SETTLED SET_B VSS VSS}  ""}
+    }}
+    {"Release, NAND of four levels" {
+        {MACTPA  pmos {0.5u 0.13u 1 1} {ACTIVE_RAW CLOSE VDD VDD}   ""}
+        {MACTPB  pmos {0.5u 0.13u 1 1} {ACTIVE_RAW RUN VDD VDD}     ""}
+        {MACTPC  pmos {0.5u 0.13u 1 1} {ACTIVE_RAW SETTLED VDD VDD} ""}
+        {MACTPD  pmos {0.5u 0.13u 1 1} {ACTIVE_RAW FED VDD VDD}     ""}
+        {MACTNA  nmos {0.5u 0.13u 1 1} {ACTIVE_RAW CLOSE ACTIVE_MID1 VSS}   ""}
+        {MACTNB  nmos {0.5u 0.13u 1 1} {ACTIVE_MID1 RUN ACTIVE_MID2 VSS}    ""}
+        {MACTNC  nmos {0.5u 0.13u 1 1} {ACTIVE_MID2 SETTLED ACTIVE_MID3 VSS} ""}
+        {MACTND  nmos {0.5u 0.13u 1 1} {ACTIVE_MID3 FED VSS VSS}    ""}
+    }}
+    {"Sharpener, Schmitt trigger first" {
+        {MTRIGP1 pmos {0.5u 0.13u 1 1} {TRIGP ACTIVE_RAW VDD VDD}      "one clean edge from a slow NAND output"}
+        {MTRIGP2 pmos {0.5u 0.13u 1 1} {ACTIVE_B ACTIVE_RAW TRIGP VDD} ""}
+        {MTRIGN2 nmos {0.5u 0.13u 1 1} {ACTIVE_B ACTIVE_RAW TRIGN VSS} ""}
+        {MTRIGN1 nmos {0.5u 0.13u 1 1} {TRIGN ACTIVE_RAW VSS VSS}      ""}
+        {MTRIGPF pmos {0.3u 0.13u 1 1} {TRIGP ACTIVE_B VSS VDD}        "feedback pair sets the hysteresis"}
+        {MTRIGNF nmos {0.3u 0.13u 1 1} {TRIGN ACTIVE_B VDD VSS}        ""}
+        {MSHARP2P pmos {0.5u 0.13u 1 1} {ACTIVE_C ACTIVE_B VDD VDD}    ""}
+        {MSHARP2N nmos {0.5u 0.13u 1 1} {ACTIVE_C ACTIVE_B VSS VSS}    ""}
+        {MSHARP3P pmos {0.5u 0.13u 1 1} {ACTIVE_D ACTIVE_C VDD VDD}    ""}
+        {MSHARP3N nmos {0.5u 0.13u 1 1} {ACTIVE_D ACTIVE_C VSS VSS}    ""}
+        {MSHARP4P pmos {1u 0.13u 1 1}   {SU_ACTIVE ACTIVE_D VDD VDD}   "drives the power-good gate"}
+        {MSHARP4N nmos {1u 0.13u 1 1}   {SU_ACTIVE ACTIVE_D VSS VSS}   ""}
+    }}
+}
+
+# ---- Writers ----------------------------------------------------------------------
+proc text {string x y size} {
+    puts "T {$string} $x $y 0 0 $size $size {}"
+}
+
+proc pin {x y net} {
+    global label_count
+    incr label_count
+    puts "C {lab_pin.sym} $x $y 0 0 {name=l$label_count lab=$net}"
+}
+
+proc device {name kind size nets x y} {
+    switch -- $kind {
+        nmos - pmos {
+            lassign $size w l ng m
+            lassign $nets drain gate source bulk
+            puts "C {sg13g2_pr/sg13_lv_$kind.sym} $x $y 0 0 {name=$name l=$l w=$w ng=$ng m=$m model=sg13_lv_$kind spiceprefix=X}"
+            # the PMOS symbol has its source on top
+            if {$kind eq "pmos"} {
+                lassign [list $source $drain] drain source
+            }
+            pin [expr {$x + 20}] [expr {$y - 30}] $drain
+            pin [expr {$x - 20}] $y $gate
+            pin [expr {$x + 20}] [expr {$y + 30}] $source
+            pin [expr {$x + 20}] $y $bulk
+        }
+        cmim {
+            lassign $size w l
+            lassign $nets top bottom
+            puts "C {sg13g2_pr/cap_cmim.sym} $x $y 0 0 {name=$name model=cap_cmim w=$w l=$l m=1 spiceprefix=X}"
+            pin $x [expr {$y - 30}] $top
+            pin $x [expr {$y + 30}] $bottom
+        }
+        wire {
+            puts "C {capa.sym} $x $y 0 0 {name=$name value=$size m=1}"
+            pin $x [expr {$y - 30}] [lindex $nets 0]
+            pin $x [expr {$y + 30}] VSS
+        }
+        default { error "unknown kind $kind of $name" }
+    }
+}
+
+# ---- Sheet ------------------------------------------------------------------------
+set label_count 0
+puts "v {xschem version=3.4.5 file_version=1.2}"
+foreach key {G K V S E} { puts "$key {}" }
+text $title -600 -1020 0.4
+text [string repeat - 65] -600 -990 0.3
+text "Typed out by xschem/vref_startup.tcl from its device table" -600 -960 0.2
+
+text Ports -600 -920 0.3
+set y -880
+set index 0
+foreach port $ports {
+    incr index
+    puts "C {iopin.sym} -560 $y 0 0 {name=p$index lab=$port}"
+    incr y 30
+}
+
+set column 0
+foreach group $groups {
+    lassign $group heading rows
+    set x [expr {-500 + 700 * $column}]
+    text $heading [expr {$x - 100}] -640 0.3
+    set y -560
+    foreach row $rows {
+        lassign $row name kind size nets comment
+        device $name $kind $size $nets $x $y
+        if {$comment ne ""} {
+            text $comment [expr {$x + 60}] [expr {$y - 10}] 0.2
+        }
+        incr y 130
+    }
+    incr column
+}
+text "Junction areas are left to the kit wrappers, which compute as, ad, ps and pd from w and ng" -600 -1100 0.2

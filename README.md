@@ -14,12 +14,16 @@ brown-out power-good flag, draws under 400 nA at 1.2 V, and works from 1.08 to
 The core is a leakage-biased two-transistor reference after "A Nanowatt Low
 Voltage Subthreshold CMOS Voltage Reference Based On 2-T" (Dehghan and
 Yavari), Section II: a PMOS leaker with zero gate-source voltage feeds,
-through a cascode, a stack of five diode-connected NMOS cells, whose
-threshold differences add to the output. A five-transistor follower buffers
-it. A start-up block kicks the core and holds power-good low until the core
-runs, has settled and the buffer has caught up. A resistor ladder and a
-comparator against the buffered reference make the brown-out detector, and
-one standard cell gives PG = BOD_OK and not SU_ACTIVE.
+through a cascode, a stack of four diode-connected NMOS cells, whose
+threshold differences add to the output. The finger widths of the leaker and
+of the two kinds of cell were chosen by a recorded search so that their
+corner shifts cancel. A five-transistor follower buffers the output. The
+start-up kicks the core and holds power-good low until four levels agree:
+the core runs, the supply has headroom above it, VREFC has stopped rising
+and the buffer has caught up. A resistor ladder and a comparator against the
+buffered reference make the brown-out detector, and one standard cell gives
+PG = BOD_OK and not SU_ACTIVE. The core and the start-up are drawn in Magic
+Tcl and simulated from their extracted layouts.
 
 The block diagram shows the signal flow. VDD and VSS reach every block.
 
@@ -42,7 +46,7 @@ The top cell hairline_vref has four ports.
 |------|-----------|-------------|
 | VDD  | supply    | 1.08 to 1.32 V |
 | VSS  | supply    | ground |
-| VREF | output    | buffered reference, 0.357 V at tt, into 5 pF cap_cmim |
+| VREF | output    | buffered reference, 0.343 V at tt, into 5 pF cap_cmim |
 | PG   | output    | power-good, high when VDD is above the trip and the reference is valid |
 
 Blocks, budgets and verification are in doc/architecture.rst, the output
@@ -55,83 +59,108 @@ doc/failures.rst.
 Every row of the specification and the project's own rows are listed
 below with their limit, the worst value over the corners where the row
 applies, and the corner that gave it. The corners are tt at 1.2 V and 27 °C,
-ss at 1.08 V and 0 °C, and ff at 1.32 V and 70 °C. Every figure is from the
-transistor-level schematic netlists, from `signoff sim` of each bench at each
-corner on 2026-12-25 (the decks and measurements that `make test` runs);
-nothing is drawn or extracted yet. The reason for each pending row is in
-signoff/pending.
+ss at 1.08 V and 0 °C, and ff at 1.32 V and 70 °C. Every figure is from
+`signoff sim` of each bench at each corner on 2026-12-25, with the core and
+the start-up simulated from their merged extracted layouts and the other
+blocks as schematics (the decks and measurements that `make test` runs).
+The reason for each pending row is in signoff/pending.
 
 | Row | Limit | Worst value | Corner | Status |
 |-----|-------|-------------|--------|--------|
-| function_typ | 0.335 to 0.365 V | 0.3573 V | tt | met |
-| function | 0.30 to 0.42 V | 0.507 V (0.267 V at ff) | ss | pending |
-| vref_max | ≤ 0.42 V | 0.507 V | ss | pending |
-| current | ≤ 400 nA | 236.2 nA | tt | met |
-| tc | ≤ 200 ppm/°C | 920 ppm/°C (253 at tt, 280 at ff) | ss | pending |
-| line | ≤ 3 %/V | 0.79 %/V | ss | met |
-| psrr_100hz | ≥ 30 dB | 28.3 dB (61 at tt, 65 at ff) | ss | pending |
-| startup | ≤ 20 ms | 18.0 ms (ramp to 1.32 V) | ss | met |
-| pg_during_startup | ≤ 0.1 of VDD | 0.098 | ss | met |
-| pg_final | ≥ 0.9 of VDD | 0 (PG never rises) | ss | pending |
-| pg_rise | 0.80 to 1.06 V | none at ss, 0.696 V at ff (0.942 V at tt) | ss, ff | pending |
-| pg_hysteresis | 15 to 60 mV | 26.0 mV (35.5 at tt), not measured at ss | ff, ss | pending |
-| sigma | ≤ 1 % | 0.90 % (3.22 mV, 30 samples) | tt | met |
-| phase_margin | ≥ 55° | 87.5° | ff | met |
-| psrr_1mhz (stretch) | ≥ 25 dB | 29.8 dB | ff | met |
-| noise (stretch) | ≤ 30 µV | 59.7 µV (40.1 at tt) | ss | not met |
+| function_typ | 0.335 to 0.365 V | 0.3434 V | tt | met |
+| function | 0.30 to 0.42 V | 0.3434 to 0.3538 V | tt, ff | met |
+| vref_max | ≤ 0.42 V | 0.361 V | ff | met |
+| current | ≤ 400 nA | 254.6 nA | tt | met |
+| tc | ≤ 200 ppm/°C | 422 ppm/°C (192 at tt, 296 at ff) | ss | pending |
+| line | ≤ 3 %/V | 0.60 %/V | ss | met |
+| psrr_100hz | ≥ 30 dB | 41.2 dB (63 at tt, 65 at ff) | ss | met |
+| startup | ≤ 20 ms | 6.5 ms | ss | met |
+| pg_during_startup | ≤ 0.1 of VDD | 0.094 | ss | met |
+| pg_final | ≥ 0.9 of VDD | 1.00 | all | met |
+| pg_rise | 0.80 to 1.06 V | 0.905 to 0.932 V | tt, ss | met |
+| pg_hysteresis | 15 to 60 mV | 33.9 to 40.1 mV | ff, ss | met |
+| sigma | ≤ 1 % | 0.46 % (30 samples) | tt | met |
+| phase_margin | ≥ 55° | 86.5° | ff | met |
+| psrr_1mhz (stretch) | ≥ 25 dB | 26.2 dB | ff | met |
+| noise (stretch) | ≤ 30 µV | 32.4 µV (24.4 at tt and ff) | ss | not met |
 | model_match | ≤ 1 mV | no model yet | tt | pending |
 | logic_bench, logic_reset | 0 | no logic yet | tt | pending |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0, ≥ 0 ns | no flow yet | tt | pending |
-| ramps_edges (own) | exactly 1 | 0 at ss, 2 at ff | ss, ff | pending |
-| ramps_first_edge (own) | ≥ 0.80 V | 0.357 V (0.942 V at tt) | ff | pending |
-| pg_valid_reference (own) | ≤ 13 mV | 237 mV (1.05 mV at tt) | ff | pending |
-| ramps_below_trip (own) | 0 rises | 2 rises | ff | pending |
-| bod_rise_edges, bod_fall_edges (own) | exactly 1 | 1 at tt and ff, not measured at ss | ss | pending |
-| bod_logic_rise_edges, bod_logic_fall_edges (own) | exactly 1 | 2 | ff | pending |
-| pg_low_below_trip (own) | ≤ 0.5 of VDD | 1.04 (0.017 at tt) | ff | pending |
-| vref_at_falling_trip (own) | ≤ 1 mV | 0.61 mV, not measured at ss | ff, ss | pending |
-| pg_through_steps (own) | ≥ 0.9 of VDD | 0 at ss (1.00 at tt and ff) | ss | pending |
-| pg_valid_after_dip (own) | ≤ 13 mV | 235 mV at ff, 42.8 mV at tt | ff, tt | pending |
-| pg_back_after_dip (own) | ≥ 0.9 of VDD | 1 at tt and ff, not measured at ss | ss | pending |
+| ramps_edges (own) | exactly 1 | 1 on every ramp | all | met |
+| ramps_first_edge (own) | ≥ 0.80 V | 0.905 V | tt | met |
+| pg_valid_reference (own) | ≤ 13 mV | 0.39 mV | tt | met |
+| ramps_below_trip (own) | 0 rises | 0 | all | met |
+| bod_rise_edges, bod_fall_edges (own) | exactly 1 | 1 | all | met |
+| bod_logic_rise_edges, bod_logic_fall_edges (own) | exactly 1 | 1 | all | met |
+| pg_low_below_trip (own) | ≤ 0.5 of VDD | 0.0065 | ff | met |
+| vref_at_falling_trip (own) | ≤ 1 mV | 0.54 mV | ss | met |
+| pg_through_steps (own) | ≥ 0.9 of VDD | 0.99998 | all | met |
+| pg_valid_after_dip (own) | ≤ 13 mV | DIPS_VALID | DIPS_VALID_CORNER | DIPS_VALID_STATUS |
+| pg_back_after_dip (own) | ≥ 0.9 of VDD | DIPS_BACK | DIPS_BACK_CORNER | DIPS_BACK_STATUS |
+| release_margin (own) | mean less 3σ ≥ 0 mV | 2.7 mV (30 samples) | tt | met |
+| su_mc_pg_rises (own) | exactly 1 | SUMC_RISES | tt | SUMC_RISES_STATUS |
+| su_mc_vref_at_release (own) | ≤ 13 mV | SUMC_VREF | tt | SUMC_VREF_STATUS |
+| su_mc_startup (own) | ≤ 20 ms | SUMC_SETTLE | tt | SUMC_SETTLE_STATUS |
+| vref_core: core_vrefc (own, drawn core alone) | 0.30 to 0.42 V | 0.346 to 0.361 V | all | met |
+| vref_startup: startup_released (own, drawn start-up alone) | ≤ 0.1 of VDD | 1.4e-6 | ff | met |
 
-Three causes account for most pending rows. The untrimmed threshold
-spread of the core puts the output at 0.507 V at ss and 0.267 V at ff, so the
-trip leaves its window at both ends (doc/failures.rst, F3). At ff the
-start-up releases at about 0.36 V of VDD, where the starved core, its replica
-and the buffer agree, and PG pulses for 2 µs. A dip to 0.6 V lowers VREFC
-while VREF holds on the load, and no flag sees it once the start-up is
-idle. The temperature coefficient is the stack's curvature (F7).
+The temperature coefficient at ss and ff is the one binding row still open.
+The leaker's own gate current into its drain bends the output at the cold
+end (doc/failures.rst, F20), and three recorded attempts, one of them the
+stack search, did not bring it under 200 ppm/°C at ss and ff (F22).
 
-## 3. Current by block
+## 3. Current and area
 
 The supply current of each block at tt, 1.2 V, 27 °C comes from a 25 ms
 transient of the whole circuit, each block fed through its own ammeter and
-averaged over 20 to 25 ms (`make sim`, bench split).
+averaged over 20 to 25 ms (`make sim`, bench split, on 2026-12-25).
 
 | Block | Current (nA) |
 |-------|--------------|
-| vref_core    | 19.7 |
-| vref_startup | 5.9 |
-| vref_buf     | 111.1 |
-| bod_cmp      | 37.9 |
+| vref_core    | 37.7 |
+| vref_startup | 18.1 |
+| vref_buf     | 102.2 |
+| bod_cmp      | 34.9 |
 | bod_ladder   | 61.4 |
 | PG gate      | 0.15 |
-| Total        | 236.2 |
+| Total        | 254.6 |
+
+The bias currents follow the leakage, so the supply current grows with
+temperature and at ff. doc/error_budget.rst, section 4, gives the core's
+current and IU at both temperature ends of every corner.
+
+The drawn blocks' areas are signoff's figures from their LVS runs.
+
+| Block | Area (µm²) | Size (µm) |
+|-------|------------|-----------|
+| vref_core | 37 485 | 719.5 × 52.1 |
+| vref_startup | 8 098 | 163.8 × 49.4 |
+
+doc/plots/vref_tc.png shows VREF over 0 to 70 °C at the three corners, and
+doc/plots/layout_vref_core.png and doc/plots/layout_vref_startup.png the
+drawn blocks (`make plots`).
 
 ## 4. Use
 
 The project needs GNU make, Tcl 8.6, xschem, ngspice 45 with the OSDI models
-of the IHP SG13G2 kit in $PDK_ROOT (default /opt/pdk), and `signoff`, the
-sign-off command of this workplace. signoff judges the project; only its
-last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every
-failure is on signoff/pending, which lists each open item with its measured
-value and reason.
+of the IHP SG13G2 kit in $PDK_ROOT (default /opt/pdk), Magic, Netgen and
+KLayout with its Python module, and `signoff`, the sign-off command of this
+workplace. signoff judges the project; only its last line SIGNOFF PASS means
+signed off. SIGNOFF OPEN means that every failure is on signoff/pending,
+which lists each open item with its measured value and reason.
 
 | Command | What it does |
 |---------|--------------|
-| `make`      | netlists every xschem leaf into build/xschem |
-| `make sim`  | the typical whole-circuit run: VREF, VREFC, PG and the supply current of every block |
-| `make test` | the tests of the project's measurements, then `signoff run` on every configuration in signoff/, then signoff/pending |
+| `make`              | netlists every xschem leaf into build/xschem |
+| `make layout`       | draws the core and the start-up from layout/*.tcl into build/layout |
+| `make layout-merged`| signoff's extraction of each drawn block, parallel fingers merged |
+| `make rules`        | the project's own LU.b and wide-metal checks on both drawn blocks |
+| `make sim`          | the typical whole-circuit run: VREF, VREFC, PG and the supply current of every block |
+| `make test`         | the tests of the project's measurements and rule checks, the rule checks on the drawn blocks, then `signoff run` on every configuration in signoff/, then signoff/pending |
+| `make stack-search` | the recorded search of the core's stack, outside CI (`make stack-table` writes its table into doc/error_budget.rst) |
+| `make core-bowl`    | the runs that separate the causes of the core's temperature bowl, outside CI |
+| `make crossings`    | each block's shortest bench at the crossings of the ranges, outside CI, into doc/crossings.rst |
+| `make plots`        | the PNGs under doc/plots, outside CI |
 
-.ci/run installs make and Tcl, checks the machine's tools and runs
-`make test`.
+.ci/run installs make and Tcl (and the klayout Python module where the
+machine's Python lacks it), checks the machine's tools and runs `make test`.
