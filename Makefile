@@ -64,7 +64,7 @@ crossings: netlists
 	  echo "$$bench $$corner"; done; done | \
 	  xargs -P 2 -n 2 sh -c 'signoff sim crossings/crossings.toml $$0 --corner $$1 --samples 0 \
 	    --out $(BUILD)/crossings/run_$$0_$$1 > $(BUILD)/crossings/$$0@$$1.log 2>&1; true'
-	tclsh crossings/report.tcl $(BUILD)/crossings > doc/crossings.rst
+	tclsh crossings/report.tcl $(BUILD)/crossings "$(CROSS_BENCHES)" "$(CROSS_CORNERS)" > doc/crossings.rst
 
 # ---- Generated schematic ------------------------------------------------------
 xschem/vref_startup.sch: xschem/vref_startup.tcl

@@ -2,16 +2,25 @@
 # report.tcl : doc/crossings.rst from the crossings runs
 # ------------------------------------------------------------------------------
 #
-# tclsh crossings/report.tcl build/crossings > doc/crossings.rst
+# tclsh crossings/report.tcl build/crossings "BENCHES" "CORNERS" > doc/crossings.rst
 #
 # Each run's log is the output of signoff sim for one bench at one corner. The
-# figures and signoff's own verdict on each row are copied as printed.
+# figures and signoff's own verdict on each row are copied as printed, and a
+# pair of bench and corner with no log is listed as not run.
 
-set folder [lindex $argv 0]
+lassign $argv folder benches corners
 set logs [lsort [glob -nocomplain -directory $folder *.log]]
 if {[llength $logs] == 0} {
     puts stderr "no crossings logs in $folder"
     exit 1
+}
+set not_run {}
+foreach bench $benches {
+    foreach corner $corners {
+        if {![file exists [file join $folder $bench@$corner.log]]} {
+            lappend not_run "$bench at $corner"
+        }
+    }
 }
 
 proc banner {} {
@@ -39,7 +48,10 @@ foreach log $logs {
             lappend verdicts "$row $verdict ($value)"
         }
     }
-    if {$figures eq ""} {
+    if {$figures eq "" && [string trim $text] eq ""} {
+        set figures "none, the run was stopped before it printed"
+        incr missing
+    } elseif {$figures eq ""} {
         set first [lindex [split [string trim $text] \n] end]
         set figures "no figures: $first"
         incr missing
@@ -58,13 +70,13 @@ puts "runs the shortest bench of each block once on the schematic netlists at th
 puts "crossings of the specification's ranges (crossings/crossings.toml): slow and"
 puts "cold at 1.32 V, fast and hot at 1.08 V, the passives at the other extreme from"
 puts "the transistors, and the skewed sf and fs corners at 27 °C. The rows are the"
-puts "specification's, judged by signoff sim without mismatch. Rows that name the"
-puts "typical corner alone are not run here."
+puts "specification's, judged by signoff sim without mismatch, the typical"
+puts "corner's own rows included."
 puts ""
 puts "1. Results"
 puts "----------"
 puts ""
-puts "The table gives each run with the figures that its bench printed and"
+puts "The list gives each run with the figures that its bench printed and"
 puts "signoff's verdict on each row of that bench."
 puts ""
 foreach row $rows {
@@ -77,5 +89,9 @@ foreach row $rows {
     puts ""
 }
 if {$missing > 0} {
-    puts "$missing of [llength $rows] runs printed no figures; their last line is given."
+    puts "$missing of [llength $rows] runs printed no figures."
+    puts ""
+}
+if {[llength $not_run] > 0} {
+    puts "Not run: [join $not_run {, }]."
 }

@@ -95,19 +95,22 @@ The reason for each pending row is in signoff/pending.
 | pg_low_below_trip (own) | ≤ 0.5 of VDD | 0.0065 | ff | met |
 | vref_at_falling_trip (own) | ≤ 1 mV | 0.54 mV | ss | met |
 | pg_through_steps (own) | ≥ 0.9 of VDD | 0.99998 | all | met |
-| pg_valid_after_dip (own) | ≤ 13 mV | DIPS_VALID | DIPS_VALID_CORNER | DIPS_VALID_STATUS |
-| pg_back_after_dip (own) | ≥ 0.9 of VDD | DIPS_BACK | DIPS_BACK_CORNER | DIPS_BACK_STATUS |
+| pg_valid_after_dip (own) | ≤ 13 mV | 127 mV (56.7 at ss, 26.6 at tt) | ff | pending |
+| pg_back_after_dip (own) | ≥ 0.9 of VDD | 1.00 where measured | all | pending |
 | release_margin (own) | mean less 3σ ≥ 0 mV | 2.7 mV (30 samples) | tt | met |
-| su_mc_pg_rises (own) | exactly 1 | SUMC_RISES | tt | SUMC_RISES_STATUS |
-| su_mc_vref_at_release (own) | ≤ 13 mV | SUMC_VREF | tt | SUMC_VREF_STATUS |
-| su_mc_startup (own) | ≤ 20 ms | SUMC_SETTLE | tt | SUMC_SETTLE_STATUS |
+| su_mc_pg_rises (own) | exactly 1 | 1 in each of 30 samples | tt | met |
+| su_mc_vref_at_release (own) | ≤ 13 mV | 0.56 mV (30 samples) | tt | met |
+| su_mc_startup (own) | ≤ 20 ms | 0.076 ms (30 samples) | tt | met |
 | vref_core: core_vrefc (own, drawn core alone) | 0.30 to 0.42 V | 0.346 to 0.361 V | all | met |
 | vref_startup: startup_released (own, drawn start-up alone) | ≤ 0.1 of VDD | 1.4e-6 | ff | met |
 
 The temperature coefficient at ss and ff is the one binding row still open.
 The leaker's own gate current into its drain bends the output at the cold
 end (doc/failures.rst, F20), and three recorded attempts, one of them the
-stack search, did not bring it under 200 ppm/°C at ss and ff (F22).
+stack search, did not bring it under 200 ppm/°C at ss and ff (F22). The
+project's dip rows are open too: after a fast return from a dip, and on the
+10 µs power-up ramp at ff, PG can rise before the buffer has caught up,
+because the start-up's CLOSE flag is a slow level (signoff/pending).
 
 ## 3. Current and area
 
