@@ -96,7 +96,7 @@ The reason for each pending row is in signoff/pending.
 | vref_at_falling_trip (own) | ≤ 1 mV | 0.54 mV | ss | met |
 | pg_through_steps (own) | ≥ 0.9 of VDD | 0.99998 | all | met |
 | pg_valid_after_dip (own) | ≤ 13 mV | 127 mV (56.7 at ss, 26.6 at tt) | ff | pending |
-| pg_back_after_dip (own) | ≥ 0.9 of VDD | 1.00 where measured | all | pending |
+| pg_back_after_dip (own) | ≥ 0.9 of VDD | 1.00 | all | met |
 | release_margin (own) | mean less 3σ ≥ 0 mV | 2.7 mV (30 samples) | tt | met |
 | su_mc_pg_rises (own) | exactly 1 | 1 in each of 30 samples | tt | met |
 | su_mc_vref_at_release (own) | ≤ 13 mV | 0.56 mV (30 samples) | tt | met |
