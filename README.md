@@ -81,7 +81,7 @@ The reason for each pending row is in signoff/pending.
 | pg_hysteresis | 15 to 60 mV | 33.9 to 40.1 mV | ff, ss | met |
 | sigma | ≤ 1 % | 0.46 % (30 samples) | tt | met |
 | phase_margin | ≥ 55° | 86.5° | ff | met |
-| psrr_1mhz (stretch) | ≥ 25 dB | 26.2 dB | ff | met |
+| psrr_1mhz (stretch) | ≥ 25 dB | 28.2 dB | ff | met |
 | noise (stretch) | ≤ 30 µV | 32.4 µV (24.4 at tt and ff) | ss | not met |
 | model_match | ≤ 1 mV | no model yet | tt | pending |
 | logic_bench, logic_reset | 0 | no logic yet | tt | pending |
