@@ -748,3 +748,15 @@ proc unit_of {group} {
     global groups
     return [dict get $groups $group unit]
 }
+
+# ---- Output folder and units -------------------------------------------------------
+
+if {[info exists env(LAYOUT_DIR)]} {
+    set out_dir [file normalize $env(LAYOUT_DIR)]
+} else {
+    set out_dir [file normalize build/layout]
+}
+
+proc nm {um} {
+    return [expr {int(round($um * 1000))}]
+}

@@ -41,16 +41,6 @@ set shield VSS
 set here [file dirname [file normalize [info script]]]
 source [file join $here devices.tcl]
 
-if {[info exists env(LAYOUT_DIR)]} {
-    set out_dir [file normalize $env(LAYOUT_DIR)]
-} else {
-    set out_dir [file normalize build/layout]
-}
-
-proc nm {um} {
-    return [expr {int(round($um * 1000))}]
-}
-
 # ---- Unit cells ------------------------------------------------------------------
 
 units internal

@@ -111,16 +111,6 @@ set spaced {VREFC}
 set here [file dirname [file normalize [info script]]]
 source [file join $here devices.tcl]
 
-if {[info exists env(LAYOUT_DIR)]} {
-    set out_dir [file normalize $env(LAYOUT_DIR)]
-} else {
-    set out_dir [file normalize build/layout]
-}
-
-proc nm {um} {
-    return [expr {int(round($um * 1000))}]
-}
-
 # ---- Unit cells ------------------------------------------------------------------
 
 units internal
