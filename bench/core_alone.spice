@@ -3,39 +3,55 @@ hairline-vref core alone: operating point of vref_core with its loads
 * core_alone.spice : VREFC and supply current of the core by itself
 * ------------------------------------------------------------------------------
 
+* ---- Include -----------------------------------------------------------------
+* The buffer and the start-up stay schematic here, as the core's real loads:
+* the buffer's input pair and the start-up's sense gates on VREFC, and every
+* mirror gate on VBP.
+.include ../build/xschem/vref_buf.spice
+.include ../build/xschem/vref_startup.spice
+
 * ---- Supply ------------------------------------------------------------------
 Vsupply   supply    0         {vdd}
 Rsupply   supply    vdd       10
 Vcore     vdd       vdd_core  0
 
-* ---- DUT ---------------------------------------------------------------------
+* ---- DUT and loads -----------------------------------------------------------
 xcore     vdd_core  0         vrefc     vbp       kick      vref_core
-
-* ---- Loads -------------------------------------------------------------------
-* The buffer's input gate on VREFC, and on VBP the 24 mirror gates of the
-* buffer, comparator and start-up, each held with source, drain and bulk at
-* the supply.
-xinput    vdd       vrefc     vdd       vdd       sg13_lv_pmos  w=28u  l=1.75u  ng=2
-xmirrors  vdd       vbp       vdd       vdd       sg13_lv_pmos  w=24u  l=2u     ng=24
+xbuffer   vdd       0         vrefc     vref      vbp       vref_buf
+xstartup  vdd       0         vbp       vrefc     vref      kick      su_active  vref_startup
+xload     vref      0         cap_cmim  w=57.7u   l=57.7u   m=1
+xpg       pg        su_active vdd       vdd       0         sg13g2_nor2b_1
 
 * ---- Operating point ---------------------------------------------------------
-* The nodesets steer the solver away from the core's zero-current state.
-.nodeset v(vrefc)=0.35 v(kick)={vdd-0.55} v(vbp)={vdd-0.28}
-.option reltol=1e-4
+* Nodesets of the running state, as in the start-up's own bench, with the
+* core's inner nodes; a point found only by the transient fallback, or with
+* the core carrying no current, is refused by the measurement.
+.nodeset v(vrefc)=0.35                 v(vref)=0.35                  v(kick)={vdd-0.55}
+.nodeset v(vbp)={vdd-0.28}             v(su_active)=0                v(pg)=0
+.nodeset v(xcore.leak)={vdd-0.29}      v(xcore.cell1)=0.07           v(xcore.cell2)=0.15
+.nodeset v(xcore.cell3)=0.248
+.nodeset v(xstartup.run_b)=0           v(xstartup.run)={vdd}         v(xstartup.inject)=0
+.nodeset v(xstartup.fed_n)={vdd}       v(xstartup.fed_b)=0           v(xstartup.fed)={vdd}
+.nodeset v(xstartup.slew)=0            v(xstartup.set_n)={vdd}       v(xstartup.set_b)=0
+.nodeset v(xstartup.settled)={vdd}     v(xstartup.far_flag)=0        v(xstartup.close)={vdd}
+.nodeset v(xstartup.active_raw)=0      v(xstartup.active_b)={vdd}    v(xstartup.active_c)=0
+.nodeset v(xstartup.active_d)={vdd}
+.nodeset v(xstartup.tail1)={vdd-0.01}  v(xstartup.tail2)={vdd-0.02}  v(xstartup.tail3)={vdd-0.04}
+.nodeset v(xstartup.load1)={vdd-0.01}  v(xstartup.load2)={vdd-0.02}  v(xstartup.load3)={vdd-0.04}
+.nodeset v(xstartup.tail)=0.59         v(xstartup.near)=0.57         v(xstartup.mirror)=0.13
+
+* ---- Options -----------------------------------------------------------------
+* The drawn core extracts to about 8 500 single fingers; at ss and 0 C the
+* Newton iteration needs more than the default 100 steps at the nodesets, or
+* gmin and source stepping fail and the fallback lands off the running state.
+.option itl1=1000
 
 * ---- Control -----------------------------------------------------------------
-* VREFC is printed only when the branch carries current, so a solution in the
-* zero-current state leaves the row without its figure.
 .control
 set num_threads=1
+set wr_vecnames
+set wr_singlescale
 op
-let core_na = i(vcore) * 1e9
-let vrefc_v = v(vrefc)
-echo "core_na = $&core_na"
-if core_na > 1
-  echo "vrefc_v = $&vrefc_v"
-else
-  echo "core in its zero-current state"
-end
+wrdata core_alone.txt i(vcore) v(vrefc)
 .endc
 .end

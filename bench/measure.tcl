@@ -577,6 +577,19 @@ proc measure::report_mismatch {folder} {
     say vref_v [lindex [column $table v(vref)] 0]
 }
 
+# Core alone: VREFC at a direct operating point with the branch running.
+proc measure::report_core_alone {folder} {
+    require_direct_op $folder
+    set table [read_table [file join $folder core_alone.txt]]
+    # the source current is positive into the core
+    set current [lindex [column $table i(vcore)] 0]
+    if {$current < 1e-9} {
+        error "core current [format %.3g $current] A: zero state"
+    }
+    say core_na [expr {1e9 * $current}]
+    say vrefc_v [lindex [column $table v(vrefc)] 0]
+}
+
 proc measure::report_stability {folder} {
     require_direct_op $folder
     set table [read_table [file join $folder stability.txt]]

@@ -377,3 +377,15 @@ F38. Four reports were lost in an edit of measure.tcl
      not cover them and still passed. Fix: the procedures were restored
      from the committed file, and tests op-5 and top-1 now run the tc, line
      and top reports on known answers.
+
+F39. The drawn core alone read 0.184 V at ss (bench core_alone)
+     The block-alone bench loaded VREFC with a stand-in pair whose source
+     and bulk sat at VDD, and its operating point at ss came from the
+     transient fallback: 0.184 V with the core's stack starved. On the
+     merged extraction the same deck gave 0.404 V, so the stand-in's gate
+     current, not the core, set the figure. Fix: the bench loads the core
+     with the schematic buffer and start-up, holds the core's inner nodes
+     with nodesets, allows 1 000 Newton steps (itl1) for the 8 500 fingers
+     of signoff's own extraction, and its measurement refuses the fallback
+     and a core carrying under 1 nA. VREFC is then 0.357, 0.346 and
+     0.355 V at ss, tt and ff.

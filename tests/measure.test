@@ -455,6 +455,37 @@ test release-4 {the transient fallback in the log fails} -body {
     string match "*transient fallback*" [report release $scratch]
 } -result 1
 
+# ---- Core alone ---------------------------------------------------------------
+
+test core-1 {VREFC and core current of a running core} -body {
+    write_log "Note: Dynamic gmin stepping completed"
+    write_table core_alone.txt "supply i(vcore) v(vrefc)" {"1.08 1.6568e-09 0.35676"}
+    set printed [report core_alone $scratch]
+    regexp {core_na = (\S+)} $printed -> current
+    regexp {vrefc_v = (\S+)} $printed -> vrefc
+    list [format %.2f $current] [format %.4f $vrefc]
+} -result {1.66 0.3568}
+
+test core-2 {the zero state, a reversed current and the fallback fail} -body {
+    write_table core_alone.txt "supply i(vcore) v(vrefc)" {"1.08 1e-12 0.0"}
+    set zero [string match "*zero state*" [report core_alone $scratch]]
+    write_table core_alone.txt "supply i(vcore) v(vrefc)" {"1.08 -1.7e-05 0.365"}
+    set reversed [string match "*zero state*" [report core_alone $scratch]]
+    write_log "Note: Transient op started"
+    write_table core_alone.txt "supply i(vcore) v(vrefc)" {"1.08 1.6568e-09 0.35676"}
+    set fallback [string match "*transient fallback*" [report core_alone $scratch]]
+    list $zero $reversed $fallback
+} -result {1 1 1}
+
+test core-3 {a missing or garbled table fails} -body {
+    write_log "Note: Dynamic gmin stepping completed"
+    file delete [file join $scratch core_alone.txt]
+    set missing [string match "*no table*" [report core_alone $scratch]]
+    write_table core_alone.txt "supply i(vcore) v(vrefc)" {"1.08 nan 0.35"}
+    set garbled [string match "*holds 'nan'*" [report core_alone $scratch]]
+    list $missing $garbled
+} -result {1 1}
+
 # ---- Start-up under mismatch --------------------------------------------------
 
 # 10 us ramp to 1.2 V, VREF = 0.35 (1 - exp(-t / 1 ms)), SU_ACTIVE high from
