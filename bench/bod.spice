@@ -22,7 +22,9 @@ Csense    pg_sense  0         2f
 * ---- Options -----------------------------------------------------------------
 * Backward Euler with tight truncation and a charge tolerance that sees fF
 * nodes: looser settings stall at switching edges in the kit's MOS model.
-.option method=gear maxord=1 trtol=1 reltol=1e-4 abstol=1e-14 chgtol=1e-18
+* The default reltol of 1e-3 is kept: 1e-4 took 3.5 times as long for the
+* same figures (F41).
+.option method=gear maxord=1 trtol=1 abstol=1e-14 chgtol=1e-18
 .save v(vdd) v(vref) v(pg)
 
 * ---- Control -----------------------------------------------------------------

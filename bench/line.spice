@@ -21,7 +21,9 @@ Cpgwire   pg        0         5f
 Csense    pg_sense  0         2f
 
 * ---- Options -----------------------------------------------------------------
-.option method=gear maxord=1 trtol=1 reltol=1e-4 abstol=1e-14 chgtol=1e-18
+* The default reltol of 1e-3 is kept: 1e-4 took 3.5 times as long for the
+* same figures (F41).
+.option method=gear maxord=1 trtol=1 abstol=1e-14 chgtol=1e-18
 .save v(vdd) v(vref) v(xdut.su_active)
 
 * ---- Control -----------------------------------------------------------------

@@ -31,7 +31,9 @@ xload     vref      0         cap_cmim  w=57.7u   l=57.7u   m=1
 .nodeset v(xstartup.active_d)=0
 .nodeset v(xstartup.ref_hys)={vdd} v(xstartup.feds1)={vdd-0.3}  v(xstartup.feds2)={vdd-0.6}
 .nodeset v(xstartup.tail)=0.75     v(xstartup.near)=0.02         v(xstartup.mirror)=0.15
-.option method=gear maxord=1 trtol=1 reltol=1e-4 abstol=1e-14 chgtol=1e-18
+* The default reltol of 1e-3 is kept: 1e-4 took 3.5 times as long for the
+* same figures (F41).
+.option method=gear maxord=1 trtol=1 abstol=1e-14 chgtol=1e-18
 
 * ---- Control -----------------------------------------------------------------
 .control

@@ -28,3 +28,9 @@
 .nodeset v(xdut.bod_ok)={vstart}         v(xdut.vdiv)={vstart*35/93}
 .nodeset v(xdut.xcompare.tail)=0.75   v(xdut.xcompare.first)=0.05     v(xdut.xcompare.mirror)=0.15
 .nodeset v(xdut.xcompare.hold)=0.02
+
+* ---- Iterations ------------------------------------------------------------------
+* With the start-up's reset devices, the point at ss and 0 C needs more than
+* the default 100 Newton steps from these nodesets, or gmin and source
+* stepping fail and the benches refuse the transient fallback.
+.option itl1=1000

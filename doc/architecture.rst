@@ -130,7 +130,12 @@ one sense capacitor touch it.
 * CLOSE: VREF within the release window below VREFC, read by a PMOS-input
   comparator biased at IU/4. The pair is 5 units on VREF (the mirror's diode
   side) against 8 on VREFC (the output side), each unit 2 µm by 2 µm, so the
-  output side must win to assert CLOSE and a starved comparator reads far.
+  output side must win to assert CLOSE. A comparator with almost no bias
+  can still read close (F40, W2), so until RUN a 0.15 µm by 0.13 µm PMOS
+  (MFARSET) holds FAR_FLAG at VDD, and two NMOS of the same size tie NEAR
+  to MIRROR (MNEARRST) and MIRROR to VSS (MMIRRST). Once the core runs,
+  MNEARRST has no drain-source voltage, so its leakage cannot block the
+  release, and the leakage of MMIRRST can only widen the window.
   The mirror devices are 0.5 µm by 50 µm, so that their VGS stays above 4 UT
   at ff and 70 °C. The comparator releases 13 to 17 mV below VREFC. Once
   released, nine more units join the VREFC side, and CLOSE falls again only

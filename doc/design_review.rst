@@ -229,3 +229,36 @@ V8   minor    vref_buf.sch and vref_startup.sch were      vref_startup.sch is ty
                                                           it; vref_buf.sch states that it is
                                                           hand-maintained
 ==== ======== =========================================== =========================================== ==========================================
+
+8. Findings on the comparator reset
+-----------------------------------
+
+Two devices were added to the CLOSE comparator so that it reads far until the
+core runs (F40), and a third after the review. One fresh reviewer read only the specification and the
+changed plan, worked the ramps and dips by hand and simulated a reduced
+comparator on the kit. The table gives each finding with its fix and the run
+that covers it.
+
+==== ======== =========================================== =========================================== ==========================================
+No.  Severity Failing case                                Fix or reason for none                      Covered by
+==== ======== =========================================== =========================================== ==========================================
+W1   serious  MNEARRST with its source at VSS leaks into  Its source moved to MIRROR, which NEAR      bench release (30 samples, tt); dips and
+              NEAR; at fs and 70 °C a 3 sigma device      equals while running, so it has no VDS      ramps at ff; the pending item
+              moves the release threshold to 0 mV and     (15.4 mV at ff, 70 °C and 4.5 sigma). With  review_W1_hot_mismatch for a mismatch run
+              SU_ACTIVE stays high for good               MIRROR left free, NEAR followed it to       at 70 °C
+                                                          0.2 V on the ff ramp and PG pulsed with
+                                                          VREF 72 mV low, so MMIRRST ties MIRROR to
+                                                          VSS until RUN; its leakage can only widen
+                                                          the window
+W2   serious  The hold is let go at RUN, and a            Not built: a bias-ready flag (a replica     the pending item review_W2_bias_ready;
+              comparator below about 1 % of its bias      load on VBP against MGAIN-type leakers)     ramps at every corner, dips' power-up at
+              reads close even with NEAR at 0 V           would hold both devices until the load      every corner (met)
+                                                          conducts
+W3   moderate The change acts only on power-up and on     Stated in the pending reason of             bench dips at tt, ss and ff
+              long or hot 0.3 V dips; RUN stays high      pg_valid_after_dip; the 0.6 V dips remain
+              through every 0.6 V dip                     open (F40)
+W4   moderate One minimum device sets the release         Removed with W1: with no VDS its            bench release; review_W1_hot_mismatch
+              threshold's spread at 70 °C                 mismatch no longer moves the threshold
+W5   minor    The hold threshold (about 40 mV) falls to   Removed with W1 (40.6 mV or more)           bench steps at every corner
+              19.8 mV at fs, 70 °C and 4.5 sigma
+==== ======== =========================================== =========================================== ==========================================

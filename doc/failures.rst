@@ -389,3 +389,48 @@ F39. The drawn core alone read 0.184 V at ss (bench core_alone)
      of signoff's own extraction, and its measurement refuses the fallback
      and a core carrying under 1 nA. VREFC is then 0.357, 0.346 and
      0.355 V at ss, tt and ff.
+
+F40. PG rose with VREF off by up to 127 mV around supply dips (bench dips)
+     Three designs were run against row pg_valid_after_dip, each on the
+     dips bench's six dips (0.3 and 0.6 V for 10 us, 1 ms and 10 ms, 10 us
+     edges) and its 10 us power-up ramp.
+
+     Attempt 1, the start-up as first drawn: 26.6 mV at tt (0.6 V, 1 ms),
+     56.7 mV at ss (0.3 V, 10 ms) and 127 mV at ff, where on the power-up
+     ramp CLOSE asserted with VREF 150 mV below VREFC. VBP lagged VDD by
+     0.2 V, so the comparator's tail and load carried almost nothing, NEAR
+     sat near 0.2 V from the ramp's coupling, and MGAIN pulled FAR_FLAG low.
+
+     Attempt 2, in scratch: a 1 pF and a 2 pF cap_cmim from VDD to KICK,
+     with FAR_FLAG held at VDD until RUN: 16.7 and 13.8 mV at tt, 56.1 and
+     59.0 mV at ss, and at ff PG pulsed with VREF 300 mV low. The cap dumps
+     its charge into VREFC whenever the kick ties KICK to VREFC, and the
+     hold was let go before the comparator had bias.
+
+     Attempt 3, built: FAR_FLAG held at VDD, NEAR tied to MIRROR and
+     MIRROR to VSS until RUN (MFARSET, MNEARRST, MMIRRST; review W1 to W5).
+     The ff power-up now releases at about 30 us with VREF within 0.3 mV of
+     final, and every ff dip is within 1.9 mV. tt (31.2 mV, 0.3 V for 10 ms) and ss (56.7 mV, 0.3 V for
+     10 ms) are still missed. A SLEW clamp returned to SET_N, so that a
+     falling VREFC also holds SETTLED low, changed neither in scratch.
+
+     Cause of what remains: in a dip the cascode MCAS goes into triode
+     (KICK near 0 V, LEAK 17 mV above VREFC at 0.6 V). On the 10 us return
+     the charge that VDD couples onto the leaker's drain (drain junctions
+     and gate overlap of 1 296 fingers) flows into VREFC: 21 mV in the first
+     2 us at tt, 140 mV after 1 ms at 0.3 V, decaying in about 30 us at tt
+     and over milliseconds at ss. VREF follows VREFC, so CLOSE cannot see
+     it, and the slew sense acts only once VREFC has moved by about one
+     threshold (0.3 V) because its diode starts from 0 V. The row stays
+     pending. Next: a slew sense biased at a small standing current so
+     that it sees a 10 mV excursion in either direction, or a cascode bias
+     that keeps MCAS saturated down to 0.6 V.
+
+F41. The whole CI took 55.7 minutes (every transient bench)
+     Transient points cluster at switching edges (10 000 to 40 000 points
+     in 50 us), and reltol = 1e-4 set the step there. On the dips deck at
+     tt (0.6 V, 1 ms), one thread took 248 s with reltol = 1e-4, 242 s with
+     KLU, 158 s with abstol = 1e-13 and chgtol = 1e-17, 129 s with
+     trtol = 3 and 70 s with the default reltol of 1e-3, with the output at
+     PG's rise within 0.05 mV of the first (scratch). Fix: the transient
+     benches keep the settings of F16 and the default reltol.

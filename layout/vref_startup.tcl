@@ -24,6 +24,7 @@ set devices {
     {MLOAD4     pmos  1.0   2.0     1   1    FAR_FLAG    VBP         LOAD3       bias}
     {MWIDESW    pmos  0.5   0.13    1   1    NEAR        ACTIVE_RAW  WIDE        bias}
     {MCLOSEP    pmos  0.5   0.13    1   1    CLOSE       FAR_FLAG    VDD         bias}
+    {MFARSET    pmos  0.15  0.13    1   1    FAR_FLAG    RUN         VDD         bias}
     {MMIRROR2   nmos  0.5   50.0    1   1    NEAR        MIRROR      VSS         mirror}
     {MMIRROR1   nmos  0.5   50.0    1   1    MIRROR      MIRROR      VSS         mirror}
     {MGAIN      nmos  0.5   50.0    1   1    FAR_FLAG    NEAR        VSS         mirror}
@@ -54,6 +55,8 @@ set devices {
     {MSHARP4P   pmos  1.0   0.13    1   1    SU_ACTIVE   ACTIVE_D    VDD         prelease}
     {MWIDEDUMP  nmos  0.5   0.13    1   1    WIDE        ACTIVE_RAW  VSS         ncomp}
     {MCLOSEN    nmos  0.5   0.13    1   1    CLOSE       FAR_FLAG    VSS         ncomp}
+    {MNEARRST   nmos  0.15  0.13    1   1    NEAR        INJECT      MIRROR      ncomp}
+    {MMIRRST    nmos  0.15  0.13    1   1    MIRROR      INJECT      VSS         ncomp}
     {MRUNDN     nmos  0.15  0.13    1   1    RUN_B       VREFC       VSS         nrun}
     {MRUNN      nmos  0.5   0.13    1   1    RUN         RUN_B       VSS         nrun}
     {MINJN      nmos  0.5   0.13    1   1    INJECT      RUN         VSS         nrun}

@@ -35,6 +35,9 @@ set groups {
         {MGAIN   nmos {0.5u 50u 1 1} {FAR_FLAG NEAR VSS VSS}    "same size as the mirror"}
         {MCLOSEP pmos {0.5u 0.13u 1 1} {CLOSE FAR_FLAG VDD VDD} ""}
         {MCLOSEN nmos {0.5u 0.13u 1 1} {CLOSE FAR_FLAG VSS VSS} ""}
+        {MFARSET pmos {0.15u 0.13u 1 1} {FAR_FLAG RUN VDD VDD}  "reads far until the core runs: starved pair cannot claim near"}
+        {MNEARRST nmos {0.15u 0.13u 1 1} {NEAR INJECT MIRROR VSS} "NEAR to the mirror diode until RUN; no VDS once running, so its leakage cannot block release"}
+        {MMIRRST nmos {0.15u 0.13u 1 1} {MIRROR INJECT VSS VSS} "mirror diode to VSS until RUN; its leakage can only widen the window"}
     }}
     {"Core running, and the kick" {
         {MRUNUP  pmos {4u 0.13u 2 1} {RUN_B VDD VDD VDD}        "leaker pull-up, RUN near 0.1 V of VREFC"}

@@ -72,13 +72,13 @@ The reason for each pending row is in signoff/pending.
 | vref_max | ≤ 0.42 V | 0.361 V | ff | met |
 | current | ≤ 400 nA | 254.6 nA | tt | met |
 | tc | ≤ 200 ppm/°C | 422 ppm/°C (192 at tt, 296 at ff) | ss | pending |
-| line | ≤ 3 %/V | 0.60 %/V | ss | met |
+| line | ≤ 3 %/V | 0.61 %/V | ss | met |
 | psrr_100hz | ≥ 30 dB | 41.2 dB (63 at tt, 65 at ff) | ss | met |
-| startup | ≤ 20 ms | 6.5 ms | ss | met |
+| startup | ≤ 20 ms | 6.6 ms | ss | met |
 | pg_during_startup | ≤ 0.1 of VDD | 0.094 | ss | met |
 | pg_final | ≥ 0.9 of VDD | 1.00 | all | met |
-| pg_rise | 0.80 to 1.06 V | 0.905 to 0.932 V | tt, ss | met |
-| pg_hysteresis | 15 to 60 mV | 33.9 to 40.1 mV | ff, ss | met |
+| pg_rise | 0.80 to 1.06 V | 0.905 to 0.931 V | tt, ss | met |
+| pg_hysteresis | 15 to 60 mV | 33.9 to 38.5 mV | ff, ss | met |
 | sigma | ≤ 1 % | 0.46 % (30 samples) | tt | met |
 | phase_margin | ≥ 55° | 86.5° | ff | met |
 | psrr_1mhz (stretch) | ≥ 25 dB | 28.2 dB | ff | met |
@@ -88,29 +88,30 @@ The reason for each pending row is in signoff/pending.
 | flow_violations, flow_slack_slow, flow_slack_fast | 0, ≥ 0 ns | no flow yet | tt | pending |
 | ramps_edges (own) | exactly 1 | 1 on every ramp | all | met |
 | ramps_first_edge (own) | ≥ 0.80 V | 0.905 V | tt | met |
-| pg_valid_reference (own) | ≤ 13 mV | 0.39 mV | tt | met |
+| pg_valid_reference (own) | ≤ 13 mV | 0.47 mV | tt | met |
 | ramps_below_trip (own) | 0 rises | 0 | all | met |
 | bod_rise_edges, bod_fall_edges (own) | exactly 1 | 1 | all | met |
 | bod_logic_rise_edges, bod_logic_fall_edges (own) | exactly 1 | 1 | all | met |
-| pg_low_below_trip (own) | ≤ 0.5 of VDD | 0.0065 | ff | met |
+| pg_low_below_trip (own) | ≤ 0.5 of VDD | 0.0069 | ff | met |
 | vref_at_falling_trip (own) | ≤ 1 mV | 0.54 mV | ss | met |
 | pg_through_steps (own) | ≥ 0.9 of VDD | 0.99998 | all | met |
-| pg_valid_after_dip (own) | ≤ 13 mV | 127 mV (56.7 at ss, 26.6 at tt) | ff | pending |
+| pg_valid_after_dip (own) | ≤ 13 mV | 56.7 mV (29.3 at tt, 1.9 at ff) | ss | pending |
 | pg_back_after_dip (own) | ≥ 0.9 of VDD | 1.00 | all | met |
-| release_margin (own) | mean less 3σ ≥ 0 mV | 2.7 mV (30 samples) | tt | met |
+| release_margin (own) | mean less 3σ ≥ 0 mV | 2.2 mV (30 samples) | tt | met |
 | su_mc_pg_rises (own) | exactly 1 | 1 in each of 30 samples | tt | met |
-| su_mc_vref_at_release (own) | ≤ 13 mV | 0.56 mV (30 samples) | tt | met |
-| su_mc_startup (own) | ≤ 20 ms | 0.076 ms (30 samples) | tt | met |
-| vref_core: core_vrefc (own, drawn core alone) | 0.30 to 0.42 V | 0.346 to 0.361 V | all | met |
+| su_mc_vref_at_release (own) | ≤ 13 mV | 0.69 mV (30 samples) | tt | met |
+| su_mc_startup (own) | ≤ 20 ms | 0.077 ms (30 samples) | tt | met |
+| vref_core: core_vrefc (own, drawn core alone) | 0.30 to 0.42 V | 0.346 to 0.357 V | all | met |
 | vref_startup: startup_released (own, drawn start-up alone) | ≤ 0.1 of VDD | 1.4e-6 | ff | met |
 
 The temperature coefficient at ss and ff is the one binding row still open.
 The leaker's own gate current into its drain bends the output at the cold
 end (doc/failures.rst, F20), and three recorded attempts, one of them the
 stack search, did not bring it under 200 ppm/°C at ss and ff (F22). The
-project's dip rows are open too: after a fast return from a dip, and on the
-10 µs power-up ramp at ff, PG can rise before the buffer has caught up,
-because the start-up's CLOSE flag is a slow level (signoff/pending).
+project's row pg_valid_after_dip is open at tt and ss after three recorded
+attempts (F40): on a fast return from a dip the cascode leaves triode, the
+charge on the leaker's drain overshoots VREFC, and PG rises while VREF
+follows it back down.
 
 ## 3. Current and area
 
@@ -137,7 +138,7 @@ The drawn blocks' areas are signoff's figures from their LVS runs.
 | Block | Area (µm²) | Size (µm) |
 |-------|------------|-----------|
 | vref_core | 37 485 | 719.5 × 52.1 |
-| vref_startup | 8 098 | 163.8 × 49.4 |
+| vref_startup | 8 157 | 167.0 × 48.8 |
 
 doc/plots/vref_tc.png shows VREF over 0 to 70 °C at the three corners, and
 doc/plots/layout_vref_core.png and doc/plots/layout_vref_startup.png the
