@@ -147,9 +147,9 @@ Sigma of VREF (%)     0.73
 
 With the present start-up and the core and start-up simulated from their
 merged extractions, the same benches give a box TC of 192, 422 and 296
-ppm/°C, a line sensitivity of 0.106, 0.604 and 0.177 %/V, a PSRR at 100 Hz
-of 63.4, 41.2 and 65.4 dB at tt, ss and ff, and a sigma of 0.46 % at tt
-(signoff sim, the runs of section 5).
+ppm/°C, a line sensitivity of 0.106, 0.610 and 0.177 %/V, a PSRR at 100 Hz
+of 68.4, 41.7 and 65.4 dB at tt, ss and ff, and a sigma of 0.46 % at tt
+(.ci/run on a clean clone of 093bbdb).
 
 The core's current and IU follow the leakage over temperature at every corner.
 The table gives both ends of 0 to 70 °C (make core-bowl, line "core N at 0 and

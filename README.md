@@ -60,9 +60,11 @@ Every row of the specification and the project's own rows are listed
 below with their limit, the worst value over the corners where the row
 applies, and the corner that gave it. The corners are tt at 1.2 V and 27 °C,
 ss at 1.08 V and 0 °C, and ff at 1.32 V and 70 °C. Every figure is from
-`signoff sim` of each bench at each corner on 2026-12-25, with the core and
-the start-up simulated from their merged extracted layouts and the other
-blocks as schematics (the decks and measurements that `make test` runs).
+the run of .ci/run on a clean clone of commit 093bbdb on 2026-12-25
+(`signoff run`, 18 minutes on 8 cores), with the core and the start-up
+simulated from their merged extracted layouts and the other blocks as
+schematics. The two block-alone rows are from the same run's vref_core and
+vref_startup configurations.
 The reason for each pending row is in signoff/pending.
 
 | Row | Limit | Worst value | Corner | Status |
@@ -73,7 +75,7 @@ The reason for each pending row is in signoff/pending.
 | current | ≤ 400 nA | 254.6 nA | tt | met |
 | tc | ≤ 200 ppm/°C | 422 ppm/°C (192 at tt, 296 at ff) | ss | pending |
 | line | ≤ 3 %/V | 0.61 %/V | ss | met |
-| psrr_100hz | ≥ 30 dB | 41.2 dB (63 at tt, 65 at ff) | ss | met |
+| psrr_100hz | ≥ 30 dB | 41.7 dB (68.4 at tt, 65.4 at ff) | ss | met |
 | startup | ≤ 20 ms | 6.6 ms | ss | met |
 | pg_during_startup | ≤ 0.1 of VDD | 0.094 | ss | met |
 | pg_final | ≥ 0.9 of VDD | 1.00 | all | met |
@@ -81,7 +83,7 @@ The reason for each pending row is in signoff/pending.
 | pg_hysteresis | 15 to 60 mV | 33.9 to 38.5 mV | ff, ss | met |
 | sigma | ≤ 1 % | 0.46 % (30 samples) | tt | met |
 | phase_margin | ≥ 55° | 86.5° | ff | met |
-| psrr_1mhz (stretch) | ≥ 25 dB | 28.2 dB | ff | met |
+| psrr_1mhz (stretch) | ≥ 25 dB | 28.3 dB | ff | met |
 | noise (stretch) | ≤ 30 µV | 32.4 µV (24.4 at tt and ff) | ss | not met |
 | model_match | ≤ 1 mV | no model yet | tt | pending |
 | logic_bench, logic_reset | 0 | no logic yet | tt | pending |
