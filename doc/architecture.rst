@@ -200,12 +200,12 @@ Process spread, untrimmed     0.30 to 0.42 V at every      function, vref_max,
 The power-good trip follows VREF divided by the ladder ratio k = 35/93, so the
 rising trip is (VREF - 3 mV)/k, with the comparator's systematic offset of
 3 mV taken out. The falling trip uses k_hys = 35/90. The bod bench gives
-rising trips of 0.905, 0.932 and 0.930 V and hysteresis of 34.1, 40.1 and
+rising trips of 0.905, 0.931 and 0.930 V and hysteresis of 34.1, 38.5 and
 33.9 mV at tt, ss and ff. One unit moves both trips by about 10 mV.
 
 Start-up must bring VREF within 1 % in 20 ms at every corner. At ss and 0 °C
 the core's leakage current is about 0.3 nA, and the kick charges VREFC to
-about 0.15 V before the core takes over. The startup bench gives 6.5 ms at
+about 0.15 V before the core takes over. The startup bench gives 6.6 ms at
 ss, 0.08 ms at tt and 0.01 ms at ff.
 
 5. Verification

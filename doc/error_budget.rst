@@ -176,7 +176,8 @@ inside the window.
 The table carries each entry of the output error in millivolts at the tt
 output of 0.343 V, with the figure that a run gave. Every figure is from
 signoff sim of the bench named on 2026-12-25, with the core and the start-up
-simulated from their merged extractions.
+simulated from their merged extractions (the release margins at tt, ss and ff
+from the start-up with its comparator reset, F40).
 
 ============================= ==================== ========================== ====================
 Entry                         Budget               Figure (run)               Row it serves
@@ -187,18 +188,27 @@ Buffer offset, systematic     in the trim          -2.8 mV at tt (operating   fu
                                                    point)
 Temperature drift, box        4.8 mV (200 ppm/°C)  4.6 mV at tt, 10.4 mV at   tc
                                                    ss, 7.3 mV at ff (tc)
-Line, 1.08 to 1.32 V          2.5 mV (3 %/V)       0.09 mV at tt, 0.52 mV at  line
+Line, 1.08 to 1.32 V          2.5 mV (3 %/V)       0.09 mV at tt, 0.50 mV at  line
                                                    ss (line)
-PSRR at 100 Hz                30 dB                63 dB at tt, 41 dB at ss,  psrr_100hz
+PSRR at 100 Hz                30 dB                68 dB at tt, 42 dB at ss,  psrr_100hz
                                                    65 dB at ff (psrr)
 Noise 0.1 to 10 Hz            30 µV                24.4 µV at tt, 32.4 µV at  noise (stretch)
                                                    ss (noise)
 Process spread, untrimmed     0.30 to 0.42 V       0.343 to 0.354 V (top)     function, vref_max,
                                                                               pg_rise
-Start-up release margin       above 0 at mean      2.7 mV at mean less 3      release_margin
-                              less 3 sigma         sigma (release, 30
-                                                   samples at tt)
+Start-up release margin       above 0 at mean      2.2 mV at tt, 8.7 mV at    release_margin
+                              less 3 sigma         ff, at mean less 3 sigma
+                                                   (release, 30 samples);
+                                                   ss not measured (below)
 ============================= ==================== ========================== ====================
+
+At ss the release bench does not measure the margin. Its offset ramp of
+10 mV/ms outruns the comparator, whose bias there is IU/4 of about 0.36 nA, so
+the 27 samples that ran read -3.5 mV at the mean (-7.3 mV at worst). This is
+read as the comparator's delay rather than its threshold, because the whole
+circuit releases at ss in every bench, which a threshold above VREFC would
+forbid. A slower ramp at ss has not been run. Three samples reached their operating point only through
+the transient fallback and were refused. The item stays on signoff/pending.
 
 The temperature drift is over budget at ss and ff. It is the leaker's gate
 current into its drain at the cold end together with the thresholds' own

@@ -410,9 +410,10 @@ F40. PG rose with VREF off by up to 127 mV around supply dips (bench dips)
      Attempt 3, built: FAR_FLAG held at VDD, NEAR tied to MIRROR and
      MIRROR to VSS until RUN (MFARSET, MNEARRST, MMIRRST; review W1 to W5).
      The ff power-up now releases at about 30 us with VREF within 0.3 mV of
-     final, and every ff dip is within 1.9 mV. tt (31.2 mV, 0.3 V for 10 ms) and ss (56.7 mV, 0.3 V for
-     10 ms) are still missed. A SLEW clamp returned to SET_N, so that a
-     falling VREFC also holds SETTLED low, changed neither in scratch.
+     final, and every ff dip is within 1.9 mV. tt (29.3 mV, 0.3 V for
+     10 ms) and ss (56.7 mV, 0.3 V for 10 ms) are still missed, in the CI
+     run of 093bbdb. A SLEW clamp returned to SET_N, so that a falling
+     VREFC also holds SETTLED low, changed neither in scratch.
 
      Cause of what remains: in a dip the cascode MCAS goes into triode
      (KICK near 0 V, LEAK 17 mV above VREFC at 0.6 V). On the 10 us return
