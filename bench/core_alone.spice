@@ -23,22 +23,12 @@ xload     vref      0         cap_cmim  w=57.7u   l=57.7u   m=1
 xpg       pg        su_active vdd       vdd       0         sg13g2_nor2b_1
 
 * ---- Operating point ---------------------------------------------------------
-* Nodesets of the running state, as in the start-up's own bench, with the
-* core's inner nodes; a point found only by the transient fallback, or with
-* the core carrying no current, is refused by the measurement.
-.nodeset v(vrefc)=0.35                 v(vref)=0.35                  v(kick)={vdd-0.55}
-.nodeset v(vbp)={vdd-0.28}             v(su_active)=0                v(pg)=0
+* The released start-up's nodesets, with the core's inner nodes; a point
+* found only by the transient fallback, or with the core carrying no current,
+* is refused by the measurement.
+.include running_startup.spice
 .nodeset v(xcore.leak)={vdd-0.29}      v(xcore.cell1)=0.07           v(xcore.cell2)=0.15
 .nodeset v(xcore.cell3)=0.248
-.nodeset v(xstartup.run_b)=0           v(xstartup.run)={vdd}         v(xstartup.inject)=0
-.nodeset v(xstartup.fed_n)={vdd}       v(xstartup.fed_b)=0           v(xstartup.fed)={vdd}
-.nodeset v(xstartup.slew)=0            v(xstartup.set_n)={vdd}       v(xstartup.set_b)=0
-.nodeset v(xstartup.settled)={vdd}     v(xstartup.far_flag)=0        v(xstartup.close)={vdd}
-.nodeset v(xstartup.active_raw)=0      v(xstartup.active_b)={vdd}    v(xstartup.active_c)=0
-.nodeset v(xstartup.active_d)={vdd}
-.nodeset v(xstartup.tail1)={vdd-0.01}  v(xstartup.tail2)={vdd-0.02}  v(xstartup.tail3)={vdd-0.04}
-.nodeset v(xstartup.load1)={vdd-0.01}  v(xstartup.load2)={vdd-0.02}  v(xstartup.load3)={vdd-0.04}
-.nodeset v(xstartup.tail)=0.59         v(xstartup.near)=0.57         v(xstartup.mirror)=0.13
 
 * ---- Options -----------------------------------------------------------------
 * The drawn core extracts to about 8 500 single fingers; at ss and 0 C the

@@ -103,7 +103,7 @@ The reason for each pending row is in signoff/pending.
 | su_mc_pg_rises (own) | exactly 1 | 1 in each of 30 samples | tt | met |
 | su_mc_vref_at_release (own) | ≤ 13 mV | 0.69 mV (30 samples) | tt | met |
 | su_mc_startup (own) | ≤ 20 ms | 0.077 ms (30 samples) | tt | met |
-| vref_core: core_vrefc (own, drawn core alone) | 0.30 to 0.42 V | 0.346 to 0.357 V | all | met |
+| vref_core: core_vrefc (own, drawn core alone) | 0.30 to 0.42 V | 0.346 to 0.356 V | all | met |
 | vref_startup: startup_released (own, drawn start-up alone) | ≤ 0.1 of VDD | 1.4e-6 | ff | met |
 
 The temperature coefficient at ss and ff is the one binding row still open.
