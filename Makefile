@@ -15,13 +15,13 @@ CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 XSCHEM_RUN := --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
 # ---- Default: every netlist from source --------------------------------------
-.PHONY: all netlists sim test check-measure crossings cell-sweep plots clean
+.PHONY: all netlists sim test check-measure crossings cell-sweep plots clean review-runs split-record
 
 all: netlists
 
 netlists: $(NETLISTS)
 
-$(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
+$(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x $(XSCHEM_RUN) -o $(abspath $(@D)) $<
 	@test -s $@ || { echo "netlist $@ not written"; exit 1; }
@@ -35,7 +35,7 @@ check-measure:
 	tclsh tests/measure.test
 
 # ---- Sign-off on every configuration -----------------------------------------
-test: netlists check-measure check-rules rules
+test: netlists model check-measure check-rules check-symbols check-model rules
 	@status=0; for config in $(CONFIGS); do \
 	  echo "==== signoff run $$config"; \
 	  signoff run $$config || status=1; \
@@ -66,6 +66,23 @@ crossings: netlists
 	    --out $(BUILD)/crossings/run_$$0_$$1 > $(BUILD)/crossings/$$0@$$1.log 2>&1; true'
 	tclsh crossings/report.tcl $(BUILD)/crossings "$(CROSS_BENCHES)" "$(CROSS_CORNERS)" > doc/crossings.rst
 
+# Supply current by block at tt and at both temperature ends of every corner
+split-record: netlists layout-merged
+	@mkdir -p $(BUILD)/split
+	# a missed row makes signoff sim exit 1; the table refuses a missing figure
+	signoff sim signoff/hairline_vref.toml split --corner tt_1p20V_27C -j 2 \
+	  --out $(BUILD)/split/typical > $(BUILD)/split/typical.log || true
+	signoff sim signoff/hairline_vref.toml split --corner tt_1p20V_27C,ss_1p08V_0C,ff_1p32V_70C \
+	  --at temp=0,70 -j 2 --out $(BUILD)/split/ends > $(BUILD)/split/ends.log || true
+	python3 doc/datasheet_split.py $(BUILD)/split doc/datasheet.rst
+
+# Design-review runs too long for CI, written into doc/design_review.rst
+review-runs: netlists layout-merged
+	@mkdir -p $(BUILD)/review
+	tclsh bench/review_runs.tcl near_trip $(BUILD)/review/near_trip doc/design_review.rst
+	tclsh bench/review_runs.tcl rate $(BUILD)/review/rate doc/design_review.rst
+	tclsh bench/review_runs.tcl hot_mismatch $(BUILD)/review/hot_mismatch doc/design_review.rst
+
 # ---- Generated schematic ------------------------------------------------------
 xschem/vref_startup.sch: xschem/vref_startup.tcl
 	tclsh $< > $@
@@ -74,6 +91,9 @@ xschem/vref_startup.sch: xschem/vref_startup.tcl
 include mk/layout.mk
 include mk/rules.mk
 include mk/stack.mk
+include mk/logic.mk
+include mk/symbols.mk
+include mk/model.mk
 
 # Plots for the docs (outside CI): VREF over temperature and the drawn blocks
 plots: netlists layout-merged layout-png
@@ -84,5 +104,6 @@ plots: netlists layout-merged layout-png
 	    --out $(BUILD)/plots/tc_$$corner > $(BUILD)/plots/tc_$$corner.log || true; \
 	done
 	python3 doc/plots/plot_tc.py $(BUILD)/plots doc/plots/vref_tc.png
+	python3 doc/plots/plot_datasheet.py $(BUILD)/signoff/hairline_vref/spec doc/plots
 	cp $(BUILD)/layout/vref_core.png doc/plots/layout_vref_core.png
 	cp $(BUILD)/layout/vref_startup.png doc/plots/layout_vref_startup.png

@@ -1,15 +1,19 @@
 hairline-vref bod: power-good trips on a slow supply ramp up and down
 * ------------------------------------------------------------------------------
-* bod.spice : 0 to 1.32 V and back to 0 V at 20 mV/ms
+* bod.spice : 0 to 1.32 V and back to 0 V, 20 mV/ms
 * ------------------------------------------------------------------------------
 
 * ---- Include -----------------------------------------------------------------
 .include ../spice/hairline_vref.spice
 
+* ---- Parameters --------------------------------------------------------------
+* At 20 mV/ms (66 ms each way) the comparator's delay adds under a millivolt
+* to each trip; the rate record runs it slower as well.
+.param    ramp_ms = 66
+.csparam  tstop   = {2 * ramp_ms * 1e-3}
+
 * ---- Supply ------------------------------------------------------------------
-* The ramp rate is fixed at 20 mV/ms, so the comparator's delay adds under a
-* millivolt to each trip.
-Vsupply   supply    0         pwl(0 0 66m 1.32 132m 0)
+Vsupply   supply    0         pwl(0 0 {ramp_ms * 1e-3} 1.32 {2 * ramp_ms * 1e-3} 0)
 Rsupply   supply    vdd       10
 
 * ---- DUT and loads -----------------------------------------------------------
@@ -32,7 +36,7 @@ Csense    pg_sense  0         2f
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-tran 20u 132m 0 50u
+tran 20u $&tstop 0 50u
 wrdata bod.txt v(vdd) v(pg) v(vref)
 .endc
 .end

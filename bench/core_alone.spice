@@ -9,6 +9,7 @@ hairline-vref core alone: operating point of vref_core with its loads
 * mirror gate on VBP.
 .include ../build/xschem/vref_buf.spice
 .include ../build/xschem/vref_startup.spice
+.include ../spice/pg_logic.spice
 
 * ---- Supply ------------------------------------------------------------------
 Vsupply   supply    0         {vdd}
@@ -20,7 +21,7 @@ xcore     vdd_core  0         vrefc     vbp       kick      vref_core
 xbuffer   vdd       0         vrefc     vref      vbp       vref_buf
 xstartup  vdd       0         vbp       vrefc     vref      kick      su_active  vref_startup
 xload     vref      0         cap_cmim  w=57.7u   l=57.7u   m=1
-xpg       pg        su_active vdd       vdd       0         sg13g2_nor2b_1
+xpg       vdd       su_active pg        vdd       0         pg_logic
 
 * ---- Operating point ---------------------------------------------------------
 * The released start-up's nodesets, with the core's inner nodes; a point

@@ -547,6 +547,9 @@ proc measure::report_dips {folder} {
         say vref_at_pg_mv [expr {1e3 * abs($final - [value_at $times $vref $t])}]
     }
     if {$rises == 0} { error "PG never rose" }
+
+    # falls while powered: a dip that stays above 0.3 V keeps its stretch
+    say fall_edges [count_edges $edges fall]
     say pg_final_frac [expr {[window_mean $times $pg [expr {$end - 1e-3}] $end] / [lindex $supply end]}]
 }
 

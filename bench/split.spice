@@ -3,6 +3,9 @@ hairline-vref split: typical run with the supply current of every block
 * split.spice : the top's wiring, one supply ammeter per block
 * ------------------------------------------------------------------------------
 
+* ---- Include -----------------------------------------------------------------
+.include ../spice/pg_logic.spice
+
 * ---- Supply ------------------------------------------------------------------
 Vsupply   supply    0         pwl(0 0 10u {vdd})
 Rsupply   supply    vdd       10
@@ -21,7 +24,7 @@ xstartup  vdd_startup  0  vbp    vrefc vref  kick  su_active       vref_startup
 xbuffer   vdd_buffer   0  vrefc  vref  vbp                         vref_buf
 xladder   vdd_ladder   0  vdiv   pg                                bod_ladder
 xcompare  vdd_compare  0  vdiv   vref  bod_ok vbp                  bod_cmp
-xpg       pg  su_active bod_ok   vdd_gate 0                        sg13g2_nor2b_1
+xpg       bod_ok  su_active pg     vdd_gate 0                       pg_logic
 
 * ---- Loads -------------------------------------------------------------------
 xload     vref      0         cap_cmim  w=57.7u   l=57.7u   m=1

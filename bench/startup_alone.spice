@@ -7,6 +7,7 @@ hairline-vref start-up alone: drawn start-up released on a running core
 * The core and the buffer stay schematic here.
 .include ../build/xschem/vref_core.spice
 .include ../build/xschem/vref_buf.spice
+.include ../spice/pg_logic.spice
 
 * ---- Supply ------------------------------------------------------------------
 Vsupply   supply    0         {vdd}
@@ -19,7 +20,7 @@ xcore     vdd_core  0         vrefc     vbp       kick      vref_core
 xbuffer   vdd       0         vrefc     vref      vbp       vref_buf
 xstartup  vdd       0         vbp       vrefc     vref      kick      su_active  vref_startup
 xload     vref      0         cap_cmim  w=57.7u   l=57.7u   m=1
-xpg       pg        su_active vdd       vdd       0         sg13g2_nor2b_1
+xpg       vdd       su_active pg        vdd       0         pg_logic
 
 * ---- Operating point ---------------------------------------------------------
 .include running_startup.spice

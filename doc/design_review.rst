@@ -102,11 +102,11 @@ R4   serious  TC and line budgets set at 0.34 V, not at   Budgets restated at ff
 R5   serious  KICK alone cannot charge the stack in the   Start-up charges VREFC through a path       row startup at ss
               10 ms budget at ss and 0 °C                 gated by SU_ACTIVE
 R6   minor    A release error lowers the trip by Δ/k, so  Settled detector holds the release          row pg_valid_reference; ramps that stop
-              PG can latch high on a ramp that stops just                                             5 and 15 mV below each trip (pending)
+              PG can latch high on a ramp that stops just                                             5 and 15 mV below each trip (section 9)
               below the trip
 R7   minor    bod judges PG at 0.54 V only; start-up      PG also counted at half of VDD from 0.3 V   rows bod_logic_rise_edges,
               sense offset is in no mismatch run                                                      bod_logic_fall_edges; start-up offset
-                                                                                                      in a transient mismatch run (pending)
+                                                                                                      in bench su_mc (30 samples, tt)
 R8   minor    Arithmetic slips in hysteresis, current     Tables corrected from simulated figures     README results table
               table and tap step
 ==== ======== =========================================== =========================================== ==========================================
@@ -129,7 +129,7 @@ T1   serious  At ss and 0 °C the leakage pull-up of RUN_B RUN_B and SETTLED_B a
 T2   serious  SETTLED rises at 75 % of the replica's      Release needs CLOSE as well, and PG then    row pg_valid_reference (output within
               leakage, with VREFC still 47 to 60 mV low;  needs the trip. The replica's 3σ mismatch   13 mV of its final value at PG's first
               the replica's mismatch can reach 26 %       is in no run yet                            rise) at every corner; replica mismatch
-                                                                                                      in a transient mismatch run (pending)
+                                                                                                      in bench su_mc (30 samples, tt)
 T3   serious  CLOSE is one-sided, so a dip that drops     Not fixed in this cut: a window CLOSE is    rows pg_valid_after_dip and
               VREFC while VREF holds on 5 pF never        the planned fix                             pg_back_after_dip (bench dips)
               re-arms, and PG returns on a reference
@@ -243,22 +243,94 @@ that covers it.
 No.  Severity Failing case                                Fix or reason for none                      Covered by
 ==== ======== =========================================== =========================================== ==========================================
 W1   serious  MNEARRST with its source at VSS leaks into  Its source moved to MIRROR, which NEAR      bench release (30 samples, tt); dips and
-              NEAR; at fs and 70 °C a 3 sigma device      equals while running, so it has no VDS      ramps at ff; the pending item
-              moves the release threshold to 0 mV and     (15.4 mV at ff, 70 °C and 4.5 sigma). With  review_W1_hot_mismatch for a mismatch run
-              SU_ACTIVE stays high for good               MIRROR left free, NEAR followed it to       at 70 °C
+              NEAR; at fs and 70 °C a 3 sigma device      equals while running, so it has no VDS      ramps at ff; the release bench with 30
+              moves the release threshold to 0 mV and     (15.4 mV at ff, 70 °C and 4.5 sigma). With  samples at 70 °C at tt, ff and fs
+              SU_ACTIVE stays high for good               MIRROR left free, NEAR followed it to       (section 9)
                                                           0.2 V on the ff ramp and PG pulsed with
                                                           VREF 72 mV low, so MMIRRST ties MIRROR to
                                                           VSS until RUN; its leakage can only widen
                                                           the window
-W2   serious  The hold is let go at RUN, and a            Not built: a bias-ready flag (a replica     the pending item review_W2_bias_ready;
-              comparator below about 1 % of its bias      load on VBP against MGAIN-type leakers)     ramps at every corner, dips' power-up at
-              reads close even with NEAR at 0 V           would hold both devices until the load      every corner (met)
-                                                          conducts
+W2   serious  The hold is let go at RUN, and a            None built. The case was not reproduced:    rows ramps_edges and pg_valid_reference
+              comparator below about 1 % of its bias      on every ramp from 0.03 to 30 ms at every   (ramps, every corner), su_mc (10 us
+              reads close even with NEAR at 0 V           corner VREF is within 0.47 mV at PG's       ramps, 30 samples), dips at every corner
+                                                          first rise, and within 0.69 mV at release
+                                                          in each of 30 mismatch samples. A
+                                                          bias-ready flag (a replica load on VBP)
+                                                          would remove the hazard and needs a
+                                                          review of its own
 W3   moderate The change acts only on power-up and on     Stated in the pending reason of             bench dips at tt, ss and ff
               long or hot 0.3 V dips; RUN stays high      pg_valid_after_dip; the 0.6 V dips remain
               through every 0.6 V dip                     open (F40)
-W4   moderate One minimum device sets the release         Removed with W1: with no VDS its            bench release; review_W1_hot_mismatch
+W4   moderate One minimum device sets the release         Removed with W1: with no VDS its            bench release; section 9 (W1)
               threshold's spread at 70 °C                 mismatch no longer moves the threshold
 W5   minor    The hold threshold (about 40 mV) falls to   Removed with W1 (40.6 mV or more)           bench steps at every corner
               19.8 mV at fs, 70 °C and 4.5 sigma
 ==== ======== =========================================== =========================================== ==========================================
+
+9. Review runs outside CI
+-------------------------
+
+Three cases need runs longer than CI can hold, so `make review-runs`
+(bench/review_runs.tcl) runs them through signoff sim on the whole circuit
+and writes its results below. Each block names the command that wrote it.
+
+Case R6 puts the supply just under each trip. The comparator's delay lifts
+a rising trip measured on a ramp above the static one (at ss by 5 mV or
+more at 2 mV/ms), so at each corner the static rising trip is taken as the
+lowest of seven held supplies, 2 mV apart under the 2 mV/ms trip, that
+gives a PG rise. The falling trip is that of the 2 mV/ms ramp, which the
+same delay puts under the static one. Ramps from 0 V that stop 5 and 15 mV under the rising trip,
+in 1 and 10 ms, must give no PG rise. Dips for 10 ms to 5 and 15 mV under
+the falling trip must give one PG fall, and VREF must be within the
+hysteresis (13 mV) of its final value at each PG rise.
+
+.. near-trip-begin
+
+Written by `make review-runs` on commit fa04503 with changes not yet committed.
+
+::
+
+  Corner       Trip (V)  Stop (mV under)  Case                      Result
+  tt_1p20V_27C 0.9046    15               ramp up in 1.0 ms         met, 0 PG rises
+  tt_1p20V_27C 0.9046    5                ramp up in 1.0 ms         met, 0 PG rises
+  tt_1p20V_27C 0.9046    15               ramp up in 10.0 ms        met, 0 PG rises
+  tt_1p20V_27C 0.9046    5                ramp up in 10.0 ms        met, 0 PG rises
+  tt_1p20V_27C 0.8708    15               dip for 10 ms             met, 1 PG falls, 2 rises, VREF within 6.02 mV
+  tt_1p20V_27C 0.8708    5                dip for 10 ms             met, 1 PG falls, 2 rises, VREF within 5.48 mV
+  ss_1p08V_0C  0.9276    15               ramp up in 1.0 ms         met, 0 PG rises
+  ss_1p08V_0C  0.9276    5                ramp up in 1.0 ms         MISSED, 1 PG rises
+  ss_1p08V_0C  0.9276    15               ramp up in 10.0 ms        met, 0 PG rises
+  ss_1p08V_0C  0.9276    5                ramp up in 10.0 ms        MISSED, 1 PG rises
+  ss_1p08V_0C  0.8936    15               dip for 10 ms             met, 1 PG falls, 2 rises, VREF within 4.62 mV
+  ss_1p08V_0C  0.8936    5                dip for 10 ms             met, 1 PG falls, 2 rises, VREF within 4.13 mV
+  ff_1p32V_70C 0.9300    15               ramp up in 1.0 ms         met, 0 PG rises
+  ff_1p32V_70C 0.9300    5                ramp up in 1.0 ms         met, 0 PG rises
+  ff_1p32V_70C 0.9300    15               ramp up in 10.0 ms        met, 0 PG rises
+  ff_1p32V_70C 0.9300    5                ramp up in 10.0 ms        met, 0 PG rises
+  ff_1p32V_70C 0.8963    15               dip for 10 ms             met, 1 PG falls, 2 rises, VREF within 0.74 mV
+  ff_1p32V_70C 0.8963    5                dip for 10 ms             met, 1 PG falls, 2 rises, VREF within 0.73 mV
+
+.. near-trip-end
+
+Case M5 runs the whole-circuit bod at ss, 0 °C at 20 and 10 mV/ms. Both
+trips must agree within 5 mV.
+
+.. rate-begin
+
+Written by `make review-runs`.
+
+::
+
+  Ramp               Rising trip (V)  Falling trip (V)
+  20 mV/ms           0.9305           0.8920
+  10 mV/ms           0.9279           0.8929
+  Shift              2.69 mV          0.92 mV (met against 5 mV)
+
+.. rate-end
+
+Case W1 runs the release bench with 30 mismatch samples at 70 °C: tt moved
+to 70 °C, ff, and the fs crossing moved to 70 °C. The release margin at the
+mean less 3 sigma must stay at 0 mV or above.
+
+.. hot-mismatch-begin
+.. hot-mismatch-end

@@ -2,6 +2,8 @@
 * hairline_vref.spice : top level of the nanowatt reference IP
 * ------------------------------------------------------------------------------
 
+.include pg_logic.spice
+
 .subckt hairline_vref VDD VSS VREF PG
 
 * ---- Reference chain ----------------------------------------------------------
@@ -13,9 +15,10 @@ xbuffer    VDD VSS VREFC VREF VBP                     vref_buf
 xladder    VDD VSS VDIV PG                            bod_ladder
 xcompare   VDD VSS VDIV VREF BOD_OK VBP               bod_cmp
 
-* ---- Power-good gate ----------------------------------------------------------
-* PG = BOD_OK and not SU_ACTIVE in one cell, and PG also drives the ladder's
-* hysteresis switch.
-xpg        PG SU_ACTIVE BOD_OK VDD VSS                sg13g2_nor2b_1
+* ---- Power-good logic --------------------------------------------------------
+* PG = BOD_OK and not SU_ACTIVE, in the standard cells that the logic flow
+* placed and routed (spice/pg_logic.spice, written from its netlist). PG also
+* drives the ladder's hysteresis switch.
+xpg        BOD_OK SU_ACTIVE PG VDD VSS                pg_logic
 
 .ends hairline_vref

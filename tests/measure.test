@@ -317,6 +317,25 @@ test report-5 {every PG rise after a dip is judged, in time order} -body {
     }
 } -result {0.0 50.0}
 
+test report-7 {a dip that stays powered counts its PG fall} -body {
+    # settled 0.35 V with PG high, dip to 0.86 V from 10 to 20 ms, PG low
+    # from 10.2 to 21.6 ms, the output 2 mV low at the second rise
+    set rows {}
+    for {set i 0} {$i <= 300} {incr i} {
+        set t [expr {$i * 1e-4}]
+        set supply [expr {$t >= 10e-3 && $t < 20e-3 ? 0.86 : 1.2}]
+        set vref [expr {$t < 21e-3 || $t >= 23e-3 ? 0.35 : 0.348}]
+        set pg [expr {$t >= 1e-3 && ($t < 10.2e-3 || $t >= 21.6e-3) ? $supply : 0.0}]
+        lappend rows "$t $supply $pg $vref"
+    }
+    write_table dips.txt "time v(vdd) v(pg) v(vref)" $rows
+    set printed [report dips $scratch]
+    list [regexp -all -inline {fall_edges = [0-9]+} $printed] \
+        [lmap value [regexp -all -inline {vref_at_pg_mv = [0-9.e+-]+} $printed] {
+            format %.1f [lindex $value end]
+        }]
+} -result {{{fall_edges = 1}} {0.0 2.0}}
+
 test report-6 {a dips table without PG fails} -body {
     write_table dips.txt "time v(vdd) v(vref)" {"0 1.2 0.35" "1e-3 1.2 0.35"}
     set code [catch {exec [info nameofexecutable] [file join [file dirname [info script]] .. bench measure.tcl] dips} message]

@@ -7,10 +7,10 @@ E {}
 T {bod_cmp : brown-out comparator, PMOS input} -200 -340 0 0 0.4 0.4 {}
 C {iopin.sym} -200 -200 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 -170 0 0 {name=p2 lab=VSS}
-C {iopin.sym} -200 -140 0 0 {name=p3 lab=INP}
-C {iopin.sym} -200 -110 0 0 {name=p4 lab=INN}
-C {iopin.sym} -200 -80 0 0 {name=p5 lab=OUT}
-C {iopin.sym} -200 -50 0 0 {name=p6 lab=VBP}
+C {ipin.sym} -200 -140 0 0 {name=p3 lab=INP}
+C {ipin.sym} -200 -110 0 0 {name=p4 lab=INN}
+C {opin.sym} -200 -80 0 0 {name=p5 lab=OUT}
+C {ipin.sym} -200 -50 0 0 {name=p6 lab=VBP}
 
 T {tail, 4 units} 40 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MT l=2u w=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}

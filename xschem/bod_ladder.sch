@@ -15,8 +15,8 @@ One unit more or less in RU moves both trips by VREF/35
 and in its two bus labels together.} -200 260 0 0 0.25 0.25 {}
 C {iopin.sym} -200 -200 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 -170 0 0 {name=p2 lab=VSS}
-C {iopin.sym} -200 -140 0 0 {name=p3 lab=VDIV}
-C {iopin.sym} -200 -110 0 0 {name=p4 lab=HYS}
+C {opin.sym} -200 -140 0 0 {name=p3 lab=VDIV}
+C {ipin.sym} -200 -110 0 0 {name=p4 lab=HYS}
 
 T {upper string} 40 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 -200 0 0 {name=RU[54:0] w=0.5e-6 l=67e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}

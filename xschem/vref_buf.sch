@@ -10,9 +10,9 @@ T {Hand-maintained. A script wrote the first version, and no generator is kept} 
 T {pair bulk in its own well at TAIL, no body effect} -260 -220 0 0 0.2 0.2 {}
 C {iopin.sym} -500 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -500 -370 0 0 {name=p2 lab=VSS}
-C {iopin.sym} -500 -340 0 0 {name=p3 lab=INP}
-C {iopin.sym} -500 -310 0 0 {name=p4 lab=OUT}
-C {iopin.sym} -500 -280 0 0 {name=p5 lab=VBP}
+C {ipin.sym} -500 -340 0 0 {name=p3 lab=INP}
+C {opin.sym} -500 -310 0 0 {name=p4 lab=OUT}
+C {ipin.sym} -500 -280 0 0 {name=p5 lab=VBP}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MT l=2u w=1u ng=1 m=12 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -270 0 1 {name=l1 lab=TAIL}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=VBP}

@@ -9,8 +9,8 @@ T {-----------------------------------------------------------------} -600 -790 
 T {Ports} -600 -740 0 0 0.3 0.3 {}
 C {iopin.sym} -560 -700 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -560 -670 0 0 {name=p2 lab=VSS}
-C {iopin.sym} -560 -640 0 0 {name=p3 lab=VREFC}
-C {iopin.sym} -560 -610 0 0 {name=p4 lab=VBP}
+C {opin.sym} -560 -640 0 0 {name=p3 lab=VREFC}
+C {opin.sym} -560 -610 0 0 {name=p4 lab=VBP}
 C {iopin.sym} -560 -580 0 0 {name=p5 lab=KICK}
 T {Leakage source and cascode} -600 -520 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 -440 0 0 {name=MLEAK[15:0] l=0.13u w=81u ng=162 m=1 model=sg13_lv_pmos spiceprefix=X}

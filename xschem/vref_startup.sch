@@ -10,11 +10,11 @@ T {Typed out by xschem/vref_startup.tcl from its device table} -600 -960 0 0 0.2
 T {Ports} -600 -920 0 0 0.3 0.3 {}
 C {iopin.sym} -560 -880 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -560 -850 0 0 {name=p2 lab=VSS}
-C {iopin.sym} -560 -820 0 0 {name=p3 lab=VBP}
-C {iopin.sym} -560 -790 0 0 {name=p4 lab=VREFC}
-C {iopin.sym} -560 -760 0 0 {name=p5 lab=VREF}
-C {iopin.sym} -560 -730 0 0 {name=p6 lab=KICK}
-C {iopin.sym} -560 -700 0 0 {name=p7 lab=SU_ACTIVE}
+C {ipin.sym} -560 -820 0 0 {name=p3 lab=VBP}
+C {ipin.sym} -560 -790 0 0 {name=p4 lab=VREFC}
+C {ipin.sym} -560 -760 0 0 {name=p5 lab=VREF}
+C {opin.sym} -560 -730 0 0 {name=p6 lab=KICK}
+C {opin.sym} -560 -700 0 0 {name=p7 lab=SU_ACTIVE}
 T {Comparator, VREF against VREFC} -600 -640 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -500 -560 0 0 {name=MTAIL1 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -480 -590 0 0 {name=l1 lab=VDD}

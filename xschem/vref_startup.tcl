@@ -8,7 +8,7 @@
 # typed out from the table below. Edit the table, never the .sch.
 
 set title "vref_startup.sch : start-up, release and re-arm of the core"
-set ports {VDD VSS VBP VREFC VREF KICK SU_ACTIVE}
+set ports {VDD iopin VSS iopin VBP ipin VREFC ipin VREF ipin KICK opin SU_ACTIVE opin}
 
 # ---- Device table ----------------------------------------------------------------
 # group title, then rows of: name kind size nets comment
@@ -151,9 +151,9 @@ text "Typed out by xschem/vref_startup.tcl from its device table" -600 -960 0.2
 text Ports -600 -920 0.3
 set y -880
 set index 0
-foreach port $ports {
+foreach {port kind} $ports {
     incr index
-    puts "C {iopin.sym} -560 $y 0 0 {name=p$index lab=$port}"
+    puts "C {$kind.sym} -560 $y 0 0 {name=p$index lab=$port}"
     incr y 30
 }
 

@@ -1,0 +1,226 @@
+# ------------------------------------------------------------------------------
+# review_runs.tcl : design-review runs outside CI
+# ------------------------------------------------------------------------------
+#
+#   tclsh bench/review_runs.tcl near_trip|rate|hot_mismatch OUT DOC
+#
+# Runs the benches of one review case through signoff sim into OUT, and
+# writes what they gave between ".. NAME-begin" and ".. NAME-end" of DOC
+# (NAME is the case with '_' as '-'). A run that leaves no figures stops the
+# script; a missed row is recorded, not hidden.
+
+set config  signoff/hairline_vref.toml
+set corners {tt_1p20V_27C ss_1p08V_0C ff_1p32V_70C}
+
+# ---- Runs ---------------------------------------------------------------------
+
+proc sim {out bench args} {
+    global config
+    file delete -force $out
+    # signoff sim exits 1 when a row is missed; the figures are read below
+    catch {exec signoff sim $config $bench --out $out -j 2 {*}$args >& $out.log}
+    if {![file exists [file join $out spec values.csv]]} {
+        error "signoff sim $bench left no values.csv in $out (see $out.log)"
+    }
+}
+
+# "name = value" lines of every post.log of a run, by run folder
+proc figures {out bench} {
+    set result [dict create]
+    set logs [glob -nocomplain [file join $out spec $bench * post.log]]
+    if {[llength $logs] == 0} { error "no post.log of $bench under $out" }
+    foreach log [lsort -dictionary $logs] {
+        set run [file tail [file dirname $log]]
+        set handle [open $log r]
+        foreach line [split [read $handle] \n] {
+            if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value]} {
+                dict lappend result $run $name $value
+            }
+        }
+        close $handle
+    }
+    return $result
+}
+
+proc first {figures run name} {
+    if {![dict exists $figures $run]} { error "run $run gave no figures" }
+    set values [dict get $figures $run]
+    if {![dict exists $values $name]} { error "run $run printed no $name" }
+    return [lindex [dict get $values $name] 0]
+}
+
+# every value printed under name, since a post may print one per edge
+proc all {figures run name} {
+    set values {}
+    foreach {key value} [dict get $figures $run] {
+        if {$key eq $name} { lappend values $value }
+    }
+    return $values
+}
+
+# ---- Cases --------------------------------------------------------------------
+
+# Ramps that stop 5 and 15 mV below the rising trip give no PG rise, and dips
+# to 5 and 15 mV below the falling trip give one PG fall and a valid output
+# at the next rise. The falling trip is that of a bod run at 2 mV/ms, whose
+# delay puts it under the static one; the rising trip is bracketed by holds.
+proc near_trip {out} {
+    global corners
+    set lines {}
+    lappend lines "Corner       Trip (V)  Stop (mV under)  Case                      Result"
+
+    # At 20 mV/ms the comparator's delay lifts the rising trip by about 5 mV
+    # at ss, as much as the nearest stop, so the trips come from 2 mV/ms.
+    set bod [file join $out bod]
+    sim $bod bod --corner [join $corners ,] --at ramp_ms=660
+    set trips [figures $bod bod]
+
+    foreach corner $corners {
+        set key [lsearch -inline -glob [dict keys $trips] "${corner}_ramp_ms_660*"]
+        if {$key eq ""} { error "no bod run at $corner under $bod" }
+        set ramp_rise [first $trips $key trip_rise_v]
+        set fall [first $trips $key trip_fall_v]
+
+        # Held supplies bracket the static rising trip: the comparator's delay
+        # still lifts the 2 mV/ms trip by several mV at ss. The trip is taken
+        # as the lowest hold, in 2 mV steps down to 12 mV under the ramp's
+        # trip, that gives a PG rise within 25 ms.
+        set holds [lmap step {0 2 4 6 8 10 12} { format %.4f [expr {$ramp_rise - $step * 1e-3}] }]
+        set bracket [file join $out holds_$corner]
+        sim $bracket ramps_low --corner $corner --at vfinal=[join $holds ,] --at ramp_ms=1
+        set hold_figures [figures $bracket ramps_low]
+        set rise ""
+        foreach run [dict keys $hold_figures] {
+            regexp {vfinal_([0-9.]+)} $run -> vfinal
+            if {[first $hold_figures $run rise_edges] > 0 && ($rise eq "" || $vfinal < $rise)} {
+                set rise $vfinal
+            }
+        }
+        if {$rise eq ""} { error "no hold up to the ramp's trip [format %.4f $ramp_rise] V gave a PG rise at $corner" }
+        lappend lines [format "%-12s %-9.4f %-16s %-25s %s" $corner $ramp_rise "" \
+            "ramp at 2 mV/ms" "static trip taken as [format %.4f $rise] V"]
+
+        set stops [lmap margin {5 15} { format %.4f [expr {$rise - $margin * 1e-3}] }]
+        set ramps [file join $out ramps_$corner]
+        sim $ramps ramps_low --corner $corner --at vfinal=[join $stops ,] --at ramp_ms=1,10
+        set ramp_figures [figures $ramps ramps_low]
+        foreach run [dict keys $ramp_figures] {
+            regexp {ramp_ms_([0-9.]+)_vfinal_([0-9.]+)} $run -> ramp_ms vfinal
+            set under [format %.0f [expr {1e3 * ($rise - $vfinal)}]]
+            set edges [first $ramp_figures $run rise_edges]
+            lappend lines [format "%-12s %-9.4f %-16s %-25s %s" $corner $rise $under \
+                "ramp up in $ramp_ms ms" "[expr {$edges == 0 ? {met} : {MISSED}}], $edges PG rises"]
+        }
+
+        set dips [lmap margin {5 15} { format %.4f [expr {$fall - $margin * 1e-3}] }]
+        set dip_out [file join $out dips_$corner]
+        sim $dip_out dips --corner $corner --at vdip=[join $dips ,] --at dip_ms=10
+        set dip_figures [figures $dip_out dips]
+        foreach run [dict keys $dip_figures] {
+            regexp {vdip_([0-9.]+)} $run -> vdip
+            set under [format %.0f [expr {1e3 * ($fall - $vdip)}]]
+            set falls [first $dip_figures $run fall_edges]
+            set errors [all $dip_figures $run vref_at_pg_mv]
+            set worst [tcl::mathfunc::max {*}$errors]
+            set met [expr {$falls == 1 && [llength $errors] == 2 && $worst <= 13}]
+            lappend lines [format "%-12s %-9.4f %-16s %-25s %s" $corner $fall $under \
+                "dip for 10 ms" "[expr {$met ? {met} : {MISSED}}], $falls PG falls, [llength $errors] rises, VREF within [format %.2f $worst] mV"]
+        }
+    }
+    return $lines
+}
+
+# The whole-circuit trips at 20 and 10 mV/ms agree within 5 mV at ss.
+proc rate {out} {
+    set run [file join $out bod_rate]
+    sim $run bod --corner ss_1p08V_0C --at ramp_ms=66,132
+    set trips [figures $run bod]
+    set lines {}
+    lappend lines "Ramp               Rising trip (V)  Falling trip (V)"
+    foreach ramp_ms {66 132} {
+        # signoff names the run folder after the value as it parsed it (66.0)
+        set key [lsearch -inline -regexp [dict keys $trips] "_ramp_ms_${ramp_ms}(\\.0)?\$"]
+        if {$key eq ""} { error "no bod run at ramp_ms $ramp_ms under $run" }
+        set rise($ramp_ms) [first $trips $key trip_rise_v]
+        set fall($ramp_ms) [first $trips $key trip_fall_v]
+        lappend lines [format "%-18s %-16.4f %.4f" "[expr {1320 / $ramp_ms}] mV/ms" $rise($ramp_ms) $fall($ramp_ms)]
+    }
+    set rise_shift [expr {1e3 * abs($rise(66) - $rise(132))}]
+    set fall_shift [expr {1e3 * abs($fall(66) - $fall(132))}]
+    set met [expr {$rise_shift <= 5 && $fall_shift <= 5}]
+    lappend lines [format "Shift              %-16s %s (%s against 5 mV)" \
+        "[format %.2f $rise_shift] mV" "[format %.2f $fall_shift] mV" [expr {$met ? "met" : "MISSED"}]]
+    return $lines
+}
+
+# The start-up's release margin at 70 C under mismatch, 30 samples, at tt
+# (moved to 70 C) and ff, and at the fs crossing moved to 70 C.
+proc hot_mismatch {out} {
+    set lines {}
+    lappend lines "Corner                     Release margin, mean less 3 sigma (mV)"
+    set runs [list \
+        [list tt_1p20V_27C signoff/hairline_vref.toml {--at temp=70}] \
+        [list ff_1p32V_70C signoff/hairline_vref.toml {}] \
+        [list fs_1p20V_27C crossings/crossings.toml {--at temp=70}]]
+    foreach entry $runs {
+        lassign $entry corner config extra
+        set run [file join $out release_$corner]
+        set ::config $config
+        sim $run release --corner $corner --samples 30 {*}$extra
+        set handle [open [file join $run spec values.csv] r]
+        set found ""
+        foreach line [lrange [split [string trim [read $handle]] \n] 1 end] {
+            lassign [split $line ,] row where value
+            if {$row eq "release_margin"} { set found $value }
+        }
+        close $handle
+        if {$found eq ""} { error "no release_margin in $run/spec/values.csv" }
+        set label [expr {$extra eq "" ? $corner : "$corner at 70 C"}]
+        lappend lines [format "%-26s %.2f (%s)" $label $found [expr {$found >= 0 ? "met" : "MISSED"}]]
+    }
+    set ::config signoff/hairline_vref.toml
+    return $lines
+}
+
+# ---- Document -----------------------------------------------------------------
+
+proc write_block {doc name command lines} {
+    set begin ".. $name-begin"
+    set end ".. $name-end"
+    set handle [open $doc r]
+    set text [split [read $handle] \n]
+    close $handle
+    set first [lsearch -exact $text $begin]
+    set last [lsearch -exact $text $end]
+    if {$first < 0 || $last < $first} { error "$doc needs the lines '$begin' and '$end'" }
+    set commit [exec git rev-parse --short HEAD]
+    if {[exec git status --porcelain --untracked-files=no] ne ""} {
+        append commit " with changes not yet committed"
+    }
+    set block [list $begin "" "Written by \`$command\` on commit $commit." "" "::" ""]
+    foreach line $lines { lappend block "  $line" }
+    lappend block "" $end
+    set text [lreplace $text $first $last {*}$block]
+    set handle [open $doc w]
+    puts -nonewline $handle [join $text \n]
+    close $handle
+}
+
+if {[llength $argv] != 3} {
+    puts stderr "usage: tclsh bench/review_runs.tcl near_trip|rate|hot_mismatch OUT DOC"
+    exit 2
+}
+lassign $argv case out doc
+if {$case ni {near_trip rate hot_mismatch}} {
+    puts stderr "unknown case $case"
+    exit 2
+}
+file mkdir $out
+if {[catch {
+    set lines [$case $out]
+    write_block $doc [string map {_ -} $case] "make review-runs" $lines
+    puts [join $lines \n]
+} message]} {
+    puts stderr "review_runs: $message"
+    exit 1
+}

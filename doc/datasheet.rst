@@ -1,0 +1,224 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst : hairline-vref nanowatt reference, datasheet
+.. ----------------------------------------------------------------------------
+
+hairline-vref datasheet
+=======================
+
+1. Description
+--------------
+
+hairline-vref is a nanowatt voltage reference for the always-on domain of an
+IHP SG13G2 accelerator. It delivers a buffered 0.343 V (typical) into a 5 pF
+cap_cmim load and a brown-out power-good flag, draws 255 nA at 1.2 V and
+27 °C, and works from 1.08 to 1.32 V and 0 to 70 °C on sg13_lv devices only.
+The output is untrimmed.
+
+The core is a leakage-biased two-transistor reference after "A Nanowatt Low
+Voltage Subthreshold CMOS Voltage Reference Based On 2-T" (Dehghan and
+Yavari), Section II. A PMOS leaker with zero gate-source voltage feeds,
+through a cascode, a stack of four diode-connected NMOS cells, whose
+threshold differences add to the output. A five-transistor follower with a
+PMOS input pair buffers it. The start-up kicks the core and holds power-good
+low until the core runs, the supply has headroom, VREFC has stopped rising and
+the buffer has caught up, and it re-arms whenever VREF falls away. A rhigh
+ladder and a comparator against the buffered output make the brown-out
+detector, and the power-good logic gives PG = BOD_OK and not SU_ACTIVE, with
+PG also switching the ladder's hysteresis.
+
+2. Block diagram
+----------------
+
+The diagram shows the signal flow. VDD and VSS reach every block.
+
+::
+
+                         KICK             VREFC              VREF
+      vref_startup ─────────▶ vref_core ──────▶ vref_buf ─────┬─────▶ bod_cmp (INN)
+        ▲   ▲   │                 │ VBP           ▲           │            ▲ (INP)
+        │   │   │                 └───────────────┴─ bias ────┼──── bod_cmp│
+        │   │   │ SU_ACTIVE                                  5 pF         VDIV
+        │   │   ▼                                          cap_cmim   bod_ladder ◀── HYS = PG
+        │   │ pg_logic ◀── BOD_OK ── bod_cmp (OUT)
+        │   │   └────▶ PG
+        │   └── VREFC (sense)
+        └────── VREF (sense)
+
+The blocks are listed below with their ports in netlist order.
+
+============ ======================================== ==========================================
+Block        Ports                                    Function
+============ ======================================== ==========================================
+vref_core    VDD VSS VREFC VBP KICK                   leakage core, cascode, bias mirror gate VBP
+vref_startup VDD VSS VBP VREFC VREF KICK SU_ACTIVE    kick, release and re-arm
+vref_buf     VDD VSS INP OUT VBP                      unity-gain follower, PMOS input pair
+bod_ladder   VDD VSS VDIV HYS                         93 rhigh units, 3 shorted by HYS
+bod_cmp      VDD VSS INP INN OUT VBP                  PMOS-input comparator, OUT = BOD_OK
+pg_logic     BOD_OK SU_ACTIVE PG VDD VSS              standard cells from the logic flow
+============ ======================================== ==========================================
+
+3. Ports
+--------
+
+The top cell hairline_vref has four ports. Its SPICE is spice/hairline_vref.spice
+and its xschem symbol xschem/hairline_vref.sym.
+
+==== ========= ===================================================================
+Port Direction Description
+==== ========= ===================================================================
+VDD  supply    1.08 to 1.32 V
+VSS  supply    ground, the only substrate tie
+VREF output    buffered reference, 0.343 V at tt, into 5 pF cap_cmim (outside the IP)
+PG   output    power-good, high when VDD is above the trip and VREF is valid
+==== ========= ===================================================================
+
+4. Operating conditions
+-----------------------
+
+Every row holds at the three corners below unless it names fewer. The
+crossings of these ranges and the skewed corners are in section 9.
+
+============ ======= ====== =========== ===================
+Corner       Process Supply Temperature Resistors, capacitors
+============ ======= ====== =========== ===================
+tt_1p20V_27C tt      1.20 V 27 °C       typical
+ss_1p08V_0C  ss      1.08 V 0 °C        typical
+ff_1p32V_70C ff      1.32 V 70 °C       typical
+============ ======= ====== =========== ===================
+
+5. Characteristics
+------------------
+
+Every row of the specification and the project's own rows are listed below
+with the limit, the worst value over the corners where the row applies, the
+corner that gave it and the source of the figure. Source "extracted core"
+means the whole circuit with the core and the start-up simulated from their
+merged extracted layouts and the buffer, ladder, comparator and logic as
+schematics with estimated wire loads. "extracted" is a drawn block alone.
+"model" compares the Verilog-A model with the same transistors, "Icarus" is
+the logic's bench and "flow" the kit's stock OpenROAD flow. The table is
+written by doc/datasheet_rows.py from the sign-off run named in it, and the
+reason for every missed row is in signoff/pending.
+
+.. rows-begin
+.. rows-end
+
+6. Supply current
+-----------------
+
+The supply current of each block comes from a 25 ms transient of the whole
+circuit with each block fed through its own ammeter, averaged over 20 to
+25 ms (bench split, `make split-record`, written here by
+doc/datasheet_split.py). The bias currents are mirrors of a leakage current,
+so they follow it over process and temperature. Only the tt, 27 °C figure is
+bound by the specification (400 nA). All figures are in nA.
+
+.. split-begin
+
+============ ======== ======= ======== ======= ======== ======= ========
+Block        tt 27 °C tt 0 °C tt 70 °C ss 0 °C ss 70 °C ff 0 °C ff 70 °C
+============ ======== ======= ======== ======= ======== ======= ========
+vref_core        37.7    11.0      233     1.6     28.5     116     1706
+vref_startup     18.1     9.5     69.1    26.7      7.0    71.2      377
+vref_buf          102    46.3      313    16.0      134     194      781
+bod_cmp          34.9    15.7      110     5.4     45.8    66.5      282
+bod_ladder       61.4    57.7     67.8    41.6     48.8    84.5     99.4
+pg_logic         0.22    0.12     0.96    0.02     0.08    0.78      6.4
+Total             255     140      794    91.2      265     533     3255
+============ ======== ======= ======== ======= ======== ======= ========
+
+.. split-end
+
+7. Area
+-------
+
+The core and the start-up are drawn, and their areas are signoff's figures
+from the same run as section 5. The buffer, the ladder and the comparator
+are schematics, so only the sum of their device areas (W·L of every
+transistor, resistor and capacitor in the netlist) is given, which is a
+lower bound on their drawn area. The power-good logic's area is the flow's
+core area. The 5 pF cap_cmim load is outside the IP.
+
+============ ============ ============ =====================================
+Block        Area (µm²)   Size (µm)    Source
+============ ============ ============ =====================================
+vref_core    37 485       719.5 × 52.1 drawn (Magic Tcl), signoff LVS run
+vref_startup 8 157        167.0 × 48.8 drawn (Magic Tcl), signoff LVS run
+vref_buf     ≥ 182        \-           device area of the schematic
+bod_ladder   ≥ 3 117      \-           device area, 93 rhigh units 0.5 × 67 µm
+bod_cmp      ≥ 94         \-           device area of the schematic
+pg_logic     FLOW_AREA    FLOW_SIZE    core area of the flow's placed block
+Whole IP     ≥ TOTAL_AREA \-           sum of the above
+============ ============ ============ =====================================
+
+8. Model and long records
+-------------------------
+
+model/hairline_vref.va is a Verilog-A model of the IP with the top's four
+ports (VDD, VSS, VREF, PG), compiled with OpenVAF and loaded in ngspice
+through OSDI. Its parameters come from block simulations at the same corner
+(bench model, model/bench.tcl), which also runs the model and the whole
+circuit on transistors over 0 to 70 °C and prints the largest difference of
+VREF as model.err_mv (row model_match, section 5). The model holds these
+equations, with ΔT = T − 27 °C:
+
+============= ==================================================================== =========================================
+Part          Equation                                                             Fitted from
+============= ==================================================================== =========================================
+Core          VREFC = vtd0 − vtd_slope·ΔT + nlnk·UT + bow2·ΔT² + bow3·ΔT³           core with its loads, 0 to 70 °C at three
+              + line·(VDD − vnom)                                                  supplies (least squares)
+Buffer        VREF target = VREFC + off0 + off1·ΔT + off2·ΔT² + off3·ΔT³           buffer alone, its input from the fitted
+                                                                                   VREFC through 7 MΩ
+Settling      I(VREF) = islew·tanh(gm·(target − VREF)/islew) into the external     buffer's −3 dB frequency on 5 pF and
+              5 pF                                                                 its supply current
+Rejection     H(s) = psr_dc·N1(s)·N2(s)/(D1(s)·D2(s)), two second-order sections   AC of core and buffer to 1 GHz
+Headroom      VREF at half its value at vdd_start and within 1 % from vdd_run      DC sweep of the supply, downward
+Release       run and ready states settle in t_start and t_release above           10 µs ramp of core, buffer, start-up
+              vdd_start; PG waits for both
+Brown-out     t_bod·dp/dt = ½(1 + tanh((VDD·k(p) − VREF)/v_bod)) − p,              ladder and comparator alone, slow
+              k(p) = k_rise + (k_fall − k_rise)·p                                   ramps up and down at 20 mV/ms
+Power-good    PG = VDD·p·released through r_pg                                     none
+============= ==================================================================== =========================================
+
+The brown-out state p is regenerative: the ratio k(p) moves to the falling
+trip's as p rises, so the model holds either state inside the hysteresis
+band without an event or a timer (OpenVAF models are continuous-time only).
+The bench checks it on a slow supply ramp of the model alone: PG must switch
+within 2 mV of the fitted trips in both directions (rows model_ramp_rise and
+model_ramp_fall), and the fitted trips are held to the specification's trip
+window and hysteresis (rows model_trip_rise and model_hysteresis). The
+model's output is not checked against the transistors for supply ripple,
+for the slow ramp's VREF below vdd_run or for the release time.
+
+The long records run on the model from make, outside CI (`make records`,
+model/records.tcl), with parameters fitted by the model bench at each
+corner. The block below is written by that command.
+
+.. records-begin
+.. records-end
+
+9. Crossings
+------------
+
+Outside CI, `make crossings` runs the shortest bench of each block once at
+the crossings of the specification's ranges: ss at 1.32 V and 0 °C, ff at
+1.08 V and 70 °C, ss and ff with the passives at the other extreme, and the
+skewed corners sf and fs at 1.2 V and 27 °C. doc/crossings.rst holds every
+figure. The table below gives the misses.
+
+============================ ================================================================
+Crossing                     Miss
+============================ ================================================================
+ss, 1.08 V, 0 °C, bcs        pg_during_startup 0.108 of VDD against 0.1; tc 606 ppm/°C
+ff, 1.08 and 1.32 V, 70 °C   tc 303 to 305 ppm/°C against 200
+ss, 1.32 V, 0 °C             tc: no operating point (gmin, source stepping and fallback failed)
+fs, 1.2 V, 27 °C             VREF 0.05 V; pg_hysteresis 345 mV; no tc operating point
+sf, 1.2 V, 27 °C             VREF 0.77 V; bod stopped after 30 minutes
+============================ ================================================================
+
+At the skewed corners the NMOS and PMOS threshold shifts add in every cell
+instead of cancelling, which only the trim of later work can absorb.
+
+10. Figures
+-----------
+
