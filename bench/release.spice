@@ -3,19 +3,23 @@ hairline-vref release: start-up release margin over its own threshold
 * release.spice : CLOSE threshold against the settled output
 * ------------------------------------------------------------------------------
 
+* ---- Parameters --------------------------------------------------------------
+.param    ramp_ms = 9
+.csparam  tstop   = {1e-3 + ramp_ms * 1e-3}
+
 * ---- Supply ------------------------------------------------------------------
 Vsupply   supply    0         {vdd}
 Rsupply   supply    vdd       10
 
 * ---- DUT and loads -----------------------------------------------------------
 * The start-up reads VREF through Voffset, which ramps from well below the
-* release threshold upwards at 10 mV/ms, so the first rise of CLOSE is the
-* release with the re-arm units still parked. A transient, because the
-* release is regenerative and a DC sweep stops at it.
+* release threshold upwards (90 mV in ramp_ms, 10 mV/ms by default), so the
+* first rise of CLOSE is the release with the re-arm units still parked. A
+* transient, because the release is regenerative and a DC sweep stops at it.
 xcore     vdd       0         vrefc     vbp       kick      vref_core
 xbuffer   vdd       0         vrefc     vref      vbp       vref_buf
 xstartup  vdd       0         vbp       vrefc     vref_seen kick      su_active  vref_startup
-Voffset   vref_seen vref      pwl(0 -60m 1m -60m 10m 30m)
+Voffset   vref_seen vref      pwl(0 -60m 1m -60m {1m + ramp_ms * 1e-3} 30m)
 xload     vref      0         cap_cmim  w=57.7u   l=57.7u   m=1
 
 * ---- Operating point ---------------------------------------------------------
@@ -40,7 +44,7 @@ xload     vref      0         cap_cmim  w=57.7u   l=57.7u   m=1
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-tran 10u 10m 0 10u
+tran 10u $&tstop 0 10u
 let offset = v(vref_seen) - v(vref)
 wrdata release.txt offset v(vdd) v(xstartup.close)
 .endc

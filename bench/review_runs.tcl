@@ -2,7 +2,7 @@
 # review_runs.tcl : design-review runs outside CI
 # ------------------------------------------------------------------------------
 #
-#   tclsh bench/review_runs.tcl near_trip|rate|hot_mismatch OUT DOC
+#   tclsh bench/review_runs.tcl near_trip|rate|hot_mismatch|slow_release OUT DOC
 #
 # Runs the benches of one review case through signoff sim into OUT, and
 # writes what they gave between ".. NAME-begin" and ".. NAME-end" of DOC
@@ -18,7 +18,8 @@ proc sim {out bench args} {
     global config
     file delete -force $out
     # signoff sim exits 1 when a row is missed; the figures are read below
-    catch {exec signoff sim $config $bench --out $out -j 2 {*}$args >& $out.log}
+    set cores [expr {[info exists ::env(REVIEW_CORES)] ? $::env(REVIEW_CORES) : 2}]
+    catch {exec signoff sim $config $bench --out $out -j $cores {*}$args >& $out.log}
     if {![file exists [file join $out spec values.csv]]} {
         error "signoff sim $bench left no values.csv in $out (see $out.log)"
     }
@@ -62,27 +63,26 @@ proc all {figures run name} {
 
 # Ramps that stop 5 and 15 mV below the rising trip give no PG rise, and dips
 # to 5 and 15 mV below the falling trip give one PG fall and a valid output
-# at the next rise. The falling trip is that of a bod run at 2 mV/ms, whose
-# delay puts it under the static one; the rising trip is bracketed by holds.
+# at the next rise. The falling trip is that of the bod run at 20 mV/ms,
+# whose delay puts it under the static one; the rising trip is bracketed by
+# holds.
 proc near_trip {out} {
     global corners
     set lines {}
     lappend lines "Corner       Trip (V)  Stop (mV under)  Case                      Result"
 
-    # At 20 mV/ms the comparator's delay lifts the rising trip by about 5 mV
-    # at ss, as much as the nearest stop, so the trips come from 2 mV/ms.
     set bod [file join $out bod]
-    sim $bod bod --corner [join $corners ,] --at ramp_ms=660
+    sim $bod bod --corner [join $corners ,]
     set trips [figures $bod bod]
 
     foreach corner $corners {
-        set key [lsearch -inline -glob [dict keys $trips] "${corner}_ramp_ms_660*"]
+        set key [lsearch -inline -glob [dict keys $trips] "${corner}*"]
         if {$key eq ""} { error "no bod run at $corner under $bod" }
         set ramp_rise [first $trips $key trip_rise_v]
         set fall [first $trips $key trip_fall_v]
 
-        # Held supplies bracket the static rising trip: the comparator's delay
-        # still lifts the 2 mV/ms trip by several mV at ss. The trip is taken
+        # Held supplies bracket the static rising trip, since the comparator's
+        # delay lifts the 20 mV/ms trip by several mV at ss. The trip is taken
         # as the lowest hold, in 2 mV steps down to 12 mV under the ramp's
         # trip, that gives a PG rise within 25 ms.
         set holds [lmap step {0 2 4 6 8 10 12} { format %.4f [expr {$ramp_rise - $step * 1e-3}] }]
@@ -98,7 +98,7 @@ proc near_trip {out} {
         }
         if {$rise eq ""} { error "no hold up to the ramp's trip [format %.4f $ramp_rise] V gave a PG rise at $corner" }
         lappend lines [format "%-12s %-9.4f %-16s %-25s %s" $corner $ramp_rise "" \
-            "ramp at 2 mV/ms" "static trip taken as [format %.4f $rise] V"]
+            "ramp at 20 mV/ms" "static trip taken as [format %.4f $rise] V"]
 
         set stops [lmap margin {5 15} { format %.4f [expr {$rise - $margin * 1e-3}] }]
         set ramps [file join $out ramps_$corner]
@@ -167,19 +167,51 @@ proc hot_mismatch {out} {
         set run [file join $out release_$corner]
         set ::config $config
         sim $run release --corner $corner --samples 30 {*}$extra
-        set handle [open [file join $run spec values.csv] r]
-        set found ""
-        foreach line [lrange [split [string trim [read $handle]] \n] 1 end] {
-            lassign [split $line ,] row where value
-            if {$row eq "release_margin"} { set found $value }
-        }
-        close $handle
-        if {$found eq ""} { error "no release_margin in $run/spec/values.csv" }
         set label [expr {$extra eq "" ? $corner : "$corner at 70 C"}]
-        lappend lines [format "%-26s %.2f (%s)" $label $found [expr {$found >= 0 ? "met" : "MISSED"}]]
+        lappend lines [format "%-26s %s" $label [margin_or_samples $run]]
     }
     set ::config signoff/hairline_vref.toml
     return $lines
+}
+
+# The release margin at ss, 0 C with the offset ramped at 1 mV/ms: at the
+# bench's 10 mV/ms the ramp outruns the comparator, whose bias is smallest
+# there.
+proc slow_release {out} {
+    set run [file join $out release_ss]
+    sim $run release --corner ss_1p08V_0C --samples 30 --at ramp_ms=90
+    set lines {}
+    lappend lines "Corner                     Release margin, mean less 3 sigma (mV)"
+    lappend lines [format "%-26s %s" "ss_1p08V_0C, 1 mV/ms" [margin_or_samples $run]]
+    return $lines
+}
+
+# A sample that fails leaves the row unmeasured; the samples that gave a
+# margin are then listed by their count and smallest margin.
+proc margin_or_samples {run} {
+    if {![catch {release_margin $run} margin]} { return $margin }
+    set margins {}
+    dict for {sample values} [figures $run release] {
+        if {[dict exists $values margin_mv]} { lappend margins [lindex [dict get $values margin_mv] 0] }
+    }
+    if {[llength $margins] == 0} { error "no release sample under $run gave a margin" }
+    return [format "not measured: %d of 30 samples gave a margin, the smallest %.2f mV" \
+        [llength $margins] [tcl::mathfunc::min {*}$margins]]
+}
+
+proc release_margin {run} {
+    set handle [open [file join $run spec values.csv] r]
+    set found {}
+    # row,where,value,unit,netlist, where "where" may hold a quoted comma
+    foreach line [lrange [split [string trim [read $handle]] \n] 1 end] {
+        set fields [split $line ,]
+        if {[lindex $fields 0] eq "release_margin"} { lappend found [lindex $fields end-2] }
+    }
+    close $handle
+    if {[llength $found] == 0} { error "no release_margin in $run/spec/values.csv" }
+    # signoff gives mean less and mean plus 3 sigma; the row's bar is a minimum
+    set value [tcl::mathfunc::min {*}$found]
+    return [format "%.2f (%s)" $value [expr {$value >= 0 ? "met" : "MISSED"}]]
 }
 
 # ---- Document -----------------------------------------------------------------
@@ -207,11 +239,11 @@ proc write_block {doc name command lines} {
 }
 
 if {[llength $argv] != 3} {
-    puts stderr "usage: tclsh bench/review_runs.tcl near_trip|rate|hot_mismatch OUT DOC"
+    puts stderr "usage: tclsh bench/review_runs.tcl near_trip|rate|hot_mismatch|slow_release OUT DOC"
     exit 2
 }
 lassign $argv case out doc
-if {$case ni {near_trip rate hot_mismatch}} {
+if {$case ni {near_trip rate hot_mismatch slow_release}} {
     puts stderr "unknown case $case"
     exit 2
 }

@@ -60,7 +60,7 @@ block.
         │   │   │                 └─────────────────┴─ bias ────┼──── bod_cmp│
         │   │   │ SU_ACTIVE                                    5 pF         VDIV
         │   │   ▼                                            cap_cmim    bod_ladder ◀── HYS = PG
-        │   │ pg_gate ◀── BOD_OK ── bod_cmp (OUT)
+        │   │ pg_logic ◀── BOD_OK ── bod_cmp (OUT)
         │   │   └────▶ PG
         │   └── VREFC (sense)
         └────── VREF (sense)
@@ -104,8 +104,10 @@ bod_ladder    VDD VSS VDIV HYS                          93 identical rhigh units
 bod_cmp       VDD VSS INP INN OUT VBP                   PMOS-input comparator, INP = VDIV,
                                                         INN = VREF, full-swing OUT = BOD_OK,
                                                         weak pull-down when unbiased
-pg_gate       kit cell sg13g2_nor2b_1                   PG = BOD_OK and not SU_ACTIVE, PG also
-                                                        drives HYS
+pg_logic      BOD_OK SU_ACTIVE PG VDD VSS                PG = BOD_OK and not SU_ACTIVE, PG also
+                                                        drives HYS; rtl/pg_logic.sv through the
+                                                        stock flow, spice/pg_logic.spice from its
+                                                        netlist (one sg13g2_nor2b_2)
 ============= ========================================= ==========================================
 
 The start-up releases on four conditions, combined in one NAND4 whose output
@@ -176,7 +178,7 @@ vref_startup  20           18.1          comparator tail IU/4, load IU/4, leaker
 vref_buf      111          102.2         tail of 12 units
 bod_cmp       40           34.9          tail of 4 units and output stage of 4
 bod_ladder    61           61.4          93 units of 215 kΩ
-pg_gate       1            0.15          leakage
+pg_logic      1            0.22          leakage
 Total         273          254.6         36 % below the row
 ============= ============ ============= ==========================================
 
@@ -247,4 +249,16 @@ su_mc       whole circuit, 10 µs ramp, 10 ms, 30 samples: PG rises,
 stability   buffer driven through a zero-volt probe from the core,
             loop gain T = H/(1 - H) of its follower response H
 noise       .noise of VREF, 0.1 to 10 Hz
+model       blocks alone, parameter fit, Verilog-A model against the whole
+            circuit over 0 to 70 °C, and the model alone on a slow ramp
+logic       Icarus: self-checking bench and reset test of rtl/pg_logic.sv
+flow        rtl/pg_logic.sv through the stock OpenROAD flow, slack at the
+            slow and fast Liberty with a 5 % derate, violations
 =========== =================================================================
+
+The whole circuit's pg_logic is written by flow/netlist_spice.tcl from the
+flow's netlist, and signoff checks that the committed spice/pg_logic.spice
+equals the one that `make flow` writes ([[rebuilt]]). Every leaf and the top
+have an xschem symbol (xschem/symbols.tcl), and tests/symbols.test netlists
+a schematic that places the top symbol. The datasheet, doc/datasheet.rst,
+gives every row with its source, the current by block and the areas.

@@ -10,6 +10,7 @@
 import glob
 import os
 import re
+import subprocess
 import sys
 
 BEGIN = ".. split-begin"
@@ -61,6 +62,15 @@ def read_run(runs, name):
     return figures
 
 
+def commit():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    if head.returncode != 0:
+        fail("the commit of the runs cannot be read")
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                           capture_output=True, text=True).stdout.strip()
+    return head.stdout.strip() + (" with changes not yet committed" if dirty else "")
+
+
 def format_current(value):
     if abs(value) >= 100:
         return f"{value:.0f}"
@@ -82,7 +92,8 @@ def main():
     def line(row):
         return " ".join(text.rjust(width) if index else text.ljust(width)
                         for index, (text, width) in enumerate(zip(row, widths))).rstrip()
-    block = [BEGIN, "", rule, line(header), rule] + [line(row) for row in rows] + [rule, "", END]
+    block = [BEGIN, "", f"Written by `make split-record` on commit {commit()}.", "",
+             rule, line(header), rule] + [line(row) for row in rows] + [rule, "", END]
 
     if not os.path.isfile(datasheet):
         fail(f"no datasheet {datasheet}")

@@ -275,11 +275,12 @@ Three cases need runs longer than CI can hold, so `make review-runs`
 and writes its results below. Each block names the command that wrote it.
 
 Case R6 puts the supply just under each trip. The comparator's delay lifts
-a rising trip measured on a ramp above the static one (at ss by 5 mV or
-more at 2 mV/ms), so at each corner the static rising trip is taken as the
-lowest of seven held supplies, 2 mV apart under the 2 mV/ms trip, that
-gives a PG rise. The falling trip is that of the 2 mV/ms ramp, which the
-same delay puts under the static one. Ramps from 0 V that stop 5 and 15 mV under the rising trip,
+a rising trip measured on a ramp above the static one (at ss by 3 mV or
+more even at 2 mV/ms, F42), so at each corner the static rising trip is
+taken as the lowest of seven held supplies, 2 mV apart under the bod
+bench's 20 mV/ms trip, that gives a PG rise within 25 ms. The falling trip
+is that of the 20 mV/ms ramp, which the same delay puts under the static
+one. Ramps from 0 V that stop 5 and 15 mV under the rising trip,
 in 1 and 10 ms, must give no PG rise. Dips for 10 ms to 5 and 15 mV under
 the falling trip must give one PG fall, and VREF must be within the
 hysteresis (13 mV) of its final value at each PG rise.
@@ -334,3 +335,19 @@ mean less 3 sigma must stay at 0 mV or above.
 
 .. hot-mismatch-begin
 .. hot-mismatch-end
+
+The release margin at ss, 0 °C (the project's item release_margin_ss) is
+run with 30 mismatch samples and the offset ramped at 1 mV/ms, since at the
+release bench's 10 mV/ms the ramp outruns the comparator, whose bias is
+smallest there.
+
+.. slow-release-begin
+
+Written by `make review-runs` on commit 5d2f2a9 with changes not yet committed.
+
+::
+
+  Corner                     Release margin, mean less 3 sigma (mV)
+  ss_1p08V_0C, 1 mV/ms       not measured: 27 of 30 samples ran, smallest margin 2.72 mV
+
+.. slow-release-end

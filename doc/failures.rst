@@ -435,3 +435,33 @@ F41. The whole CI took 55.7 minutes (every transient bench)
      trtol = 3 and 70 s with the default reltol of 1e-3, with the output at
      PG's rise within 0.05 mV of the first (scratch). Fix: the transient
      benches keep the settings of F16 and the default reltol.
+
+F42. Ramps 5 mV under the rising trip gave a PG rise at ss (review R6)
+     The first run of case R6 took each corner's trips from the bod bench
+     at 20 mV/ms. At ss, 0 °C a supply held 5 mV under that trip gave a PG
+     rise 17 to 21 ms after the ramp, with VREF within 0.6 mV of its final
+     value. Cause: at ss the comparator's bias is a few nA, and its delay
+     lifts a trip read on a ramp above the static one (0.9305 V at 20 mV/ms,
+     0.9279 V at 10 mV/ms, 0.9276 V at 2 mV/ms), so the hold sat above the
+     static trip and PG was right to rise. Fix: the static rising trip is
+     bracketed by held supplies 2 mV apart, and the stops are taken under
+     it (bench/review_runs.tcl, doc/design_review.rst section 9).
+
+F43. A fresh netlist of every leaf failed once the symbols existed
+     xschem compares a leaf symbol's pin directions with the schematic's
+     own pins, and every port of the five leaves was drawn as iopin, so
+     symbols with in and out pins made xschem exit 10 with no netlist. Its
+     only message ("Unmatched subcircuit schematic pin direction") is in a
+     -l log. The existing netlists hid it, since their rule did not depend
+     on the symbol. Fix: the leaves' ports use ipin and opin as the
+     symbols do, and each netlist depends on its symbol. The device lines
+     of every netlist are unchanged.
+
+F44. The model held VREF at its value down to a 0.29 V supply
+     The first model scaled its output only by the core's start state, so
+     on the slow supply ramp VREF was within 1 % at 0.29 V, where the
+     transistors' VREF is still far from it (within 1 % only from 0.62 V at
+     tt). Fix: a headroom factor sets VREF to half its value at vdd_start
+     and within 1 % from vdd_run, both fitted from the blocks' downward
+     supply sweep. At the specification's supplies the factor is within
+     2e-4 of one, so model_match is unchanged.

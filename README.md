@@ -21,9 +21,11 @@ corner shifts cancel. A five-transistor follower buffers the output. The
 start-up kicks the core and holds power-good low until four levels agree:
 the core runs, the supply has headroom above it, VREFC has stopped rising
 and the buffer has caught up. A resistor ladder and a comparator against the
-buffered reference make the brown-out detector, and one standard cell gives
-PG = BOD_OK and not SU_ACTIVE. The core and the start-up are drawn in Magic
-Tcl and simulated from their extracted layouts.
+buffered reference make the brown-out detector, and the power-good logic
+(rtl/pg_logic.sv, taken through the kit's stock OpenROAD flow) gives PG =
+BOD_OK and not SU_ACTIVE. The core and the start-up are drawn in Magic Tcl
+and simulated from their extracted layouts. A Verilog-A model, fitted from
+block simulations, carries the records too long for transistors.
 
 The block diagram shows the signal flow. VDD and VSS reach every block.
 
@@ -34,7 +36,7 @@ The block diagram shows the signal flow. VDD and VSS reach every block.
      │   │   │                 └───────────────┴─ bias ────┼──── bod_cmp│
      │   │   │ SU_ACTIVE                                  5 pF         VDIV
      │   │   ▼                                          cap_cmim   bod_ladder ◀── HYS = PG
-     │   │ sg13g2_nor2b_1 ◀── BOD_OK ── bod_cmp (OUT)
+     │   │ pg_logic ◀── BOD_OK ── bod_cmp (OUT)
      │   │   └────▶ PG
      │   └── VREFC (sense)
      └────── VREF (sense)
@@ -49,10 +51,15 @@ The top cell hairline_vref has four ports.
 | VREF | output    | buffered reference, 0.343 V at tt, into 5 pF cap_cmim |
 | PG   | output    | power-good, high when VDD is above the trip and the reference is valid |
 
+The datasheet, doc/datasheet.rst, gives every row of the specification
+with its limit, value, corner and source, the supply current of each block
+over corners and temperature, the areas, the model and its long records.
 Blocks, budgets and verification are in doc/architecture.rst, the output
 equation and error budget in doc/error_budget.rst, the review findings in
 doc/design_review.rst and every design failure met so far in
-doc/failures.rst.
+doc/failures.rst. A system team places the IP with the xschem symbol
+xschem/hairline_vref.sym and includes spice/hairline_vref.spice with the
+leaves' netlists.
 
 ## 2. Results
 
@@ -150,8 +157,9 @@ drawn blocks (`make plots`).
 
 The project needs GNU make, Tcl 8.6, xschem, ngspice 45 with the OSDI models
 of the IHP SG13G2 kit in $PDK_ROOT (default /opt/pdk), Magic, Netgen and
-KLayout with its Python module, and `signoff`, the sign-off command of this
-workplace. signoff judges the project; only its last line SIGNOFF PASS means
+KLayout with its Python module, Icarus Verilog, Yosys, OpenROAD with its
+stock flow (OpenROAD-flow-scripts in $FLOW_HOME, default /opt/orfs/flow),
+OpenVAF, and `signoff`, the sign-off command of this workplace. signoff judges the project; only its last line SIGNOFF PASS means
 signed off. SIGNOFF OPEN means that every failure is on signoff/pending,
 which lists each open item with its measured value and reason.
 
@@ -162,11 +170,18 @@ which lists each open item with its measured value and reason.
 | `make layout-merged`| signoff's extraction of each drawn block, parallel fingers merged |
 | `make rules`        | the project's own LU.b and wide-metal checks on both drawn blocks |
 | `make sim`          | the typical whole-circuit run: VREF, VREFC, PG and the supply current of every block |
-| `make test`         | the tests of the project's measurements and rule checks, the rule checks on the drawn blocks, then `signoff run` on every configuration in signoff/, then signoff/pending |
+| `make test`         | the tests of the project's measurements, rule checks, symbols, model fit and flow parsers, the rule checks on the drawn blocks, the flow, then `signoff run` on every configuration in signoff/, then signoff/pending |
 | `make stack-search` | the recorded search of the core's stack, outside CI (`make stack-table` writes its table into doc/error_budget.rst) |
 | `make core-bowl`    | the runs that separate the causes of the core's temperature bowl, outside CI |
 | `make crossings`    | each block's shortest bench at the crossings of the ranges, outside CI, into doc/crossings.rst |
-| `make plots`        | the PNGs under doc/plots, outside CI |
+| `make plots`        | the PNGs under doc/plots from the last `make test`, outside CI |
+| `make model`        | compiles model/hairline_vref.va with OpenVAF into build/model |
+| `make logic`        | the logic's self-checking Icarus bench and reset test |
+| `make flow`         | rtl/pg_logic.sv through the stock OpenROAD flow into build/flow, and its SPICE |
+| `make check-symbols`| netlists a schematic that places the top symbol, and checks every symbol's pins |
+| `make records`      | the model's long records at tt, ss and ff, outside CI, into doc/datasheet.rst |
+| `make split-record` | the current of each block at tt and both temperature ends of every corner, into doc/datasheet.rst |
+| `make review-runs`  | the design-review cases too long for CI, into doc/design_review.rst |
 
 .ci/run installs make and Tcl (and the klayout Python module where the
 machine's Python lacks it), checks the machine's tools and runs `make test`.
