@@ -226,7 +226,7 @@ proc write_block {doc name command lines} {
     set last [lsearch -exact $text $end]
     if {$first < 0 || $last < $first} { error "$doc needs the lines '$begin' and '$end'" }
     set commit [exec git rev-parse --short HEAD]
-    if {[exec git status --porcelain --untracked-files=no] ne ""} {
+    if {[exec git status --porcelain --untracked-files=no -- . :!doc] ne ""} {
         append commit " with changes not yet committed"
     }
     set block [list $begin "" "Written by \`$command\` on commit $commit." "" "::" ""]

@@ -66,7 +66,7 @@ def commit():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
     if head.returncode != 0:
         fail("the commit of the runs cannot be read")
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc"],
                            capture_output=True, text=True).stdout.strip()
     return head.stdout.strip() + (" with changes not yet committed" if dirty else "")
 

@@ -226,7 +226,7 @@ proc records::text {results} {
     set commit unknown
     catch {
         set commit [exec git rev-parse --short HEAD]
-        if {[exec git status --porcelain --untracked-files=no] ne ""} {
+        if {[exec git status --porcelain --untracked-files=no -- . :!doc] ne ""} {
             append commit " with changes not yet committed"
         }
     }
