@@ -81,11 +81,12 @@ proc near_trip {out} {
         set ramp_rise [first $trips $key trip_rise_v]
         set fall [first $trips $key trip_fall_v]
 
-        # Held supplies bracket the static rising trip, since the comparator's
-        # delay lifts the 20 mV/ms trip by several mV at ss. The trip is taken
-        # as the lowest hold, in 2 mV steps down to 12 mV under the ramp's
-        # trip, that gives a PG rise within 25 ms.
-        set holds [lmap step {0 2 4 6 8 10 12} { format %.4f [expr {$ramp_rise - $step * 1e-3}] }]
+        # Held supplies bracket the static rising trip, which differs from the
+        # 20 mV/ms one by several mV: the comparator's delay lifts a ramp's
+        # trip at ss, and at ff a held supply trips above it. The trip is
+        # taken as the lowest hold, in 2 mV steps from 12 mV under to 8 mV
+        # over the ramp's trip, that gives a PG rise within 25 ms.
+        set holds [lmap step {-12 -10 -8 -6 -4 -2 0 2 4 6 8} { format %.4f [expr {$ramp_rise + $step * 1e-3}] }]
         set bracket [file join $out holds_$corner]
         sim $bracket ramps_low --corner $corner --at vfinal=[join $holds ,] --at ramp_ms=1
         set hold_figures [figures $bracket ramps_low]
@@ -96,7 +97,8 @@ proc near_trip {out} {
                 set rise $vfinal
             }
         }
-        if {$rise eq ""} { error "no hold up to the ramp's trip [format %.4f $ramp_rise] V gave a PG rise at $corner" }
+        if {$rise eq ""} { error "no hold up to 8 mV over the ramp's trip [format %.4f $ramp_rise] V gave a PG rise at $corner" }
+        if {$rise == [lindex $holds 0]} { error "the lowest hold gave a PG rise at $corner, so the trip is not bracketed" }
         lappend lines [format "%-12s %-9.4f %-16s %-25s %s" $corner $ramp_rise "" \
             "ramp at 20 mV/ms" "static trip taken as [format %.4f $rise] V"]
 

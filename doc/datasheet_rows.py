@@ -12,6 +12,8 @@ import os
 import re
 import sys
 
+from datasheet_block import replace_block
+
 CONFIGS = ["hairline_vref", "vref_core", "vref_startup"]
 BEGIN = ".. rows-begin"
 END = ".. rows-end"
@@ -122,19 +124,11 @@ def main():
     run, label, datasheet = sys.argv[1:]
     rows = build_rows(run)
     header = ["Row", "Limit", "Value (worst)", "Corner", "Source", "Status"]
-    block = [BEGIN, "", f"Figures of {label}.", ""] + grid(header, rows) + ["", END]
-
-    if not os.path.isfile(datasheet):
-        fail(f"no datasheet {datasheet}")
-    lines = open(datasheet).read().split("\n")
-    if lines.count(BEGIN) != 1 or lines.count(END) != 1:
-        fail(f"{datasheet} needs one '{BEGIN}' and one '{END}' line")
-    first, last = lines.index(BEGIN), lines.index(END)
-    if last < first:
-        fail(f"'{END}' comes before '{BEGIN}' in {datasheet}")
-    lines[first:last + 1] = block
-    with open(datasheet, "w") as handle:
-        handle.write("\n".join(lines))
+    block = ["", f"Figures of {label}.", ""] + grid(header, rows) + [""]
+    try:
+        replace_block(datasheet, BEGIN, END, block)
+    except ValueError as error:
+        fail(str(error))
 
 
 if __name__ == "__main__":

@@ -13,6 +13,8 @@ import re
 import subprocess
 import sys
 
+from datasheet_block import replace_block
+
 BEGIN = ".. split-begin"
 END = ".. split-end"
 
@@ -92,20 +94,12 @@ def main():
     def line(row):
         return " ".join(text.rjust(width) if index else text.ljust(width)
                         for index, (text, width) in enumerate(zip(row, widths))).rstrip()
-    block = [BEGIN, "", f"Written by `make split-record` on commit {commit()}.", "",
-             rule, line(header), rule] + [line(row) for row in rows] + [rule, "", END]
-
-    if not os.path.isfile(datasheet):
-        fail(f"no datasheet {datasheet}")
-    lines = open(datasheet).read().split("\n")
-    if lines.count(BEGIN) != 1 or lines.count(END) != 1:
-        fail(f"{datasheet} needs one '{BEGIN}' and one '{END}' line")
-    first, last = lines.index(BEGIN), lines.index(END)
-    if last < first:
-        fail(f"'{END}' comes before '{BEGIN}' in {datasheet}")
-    lines[first:last + 1] = block
-    with open(datasheet, "w") as handle:
-        handle.write("\n".join(lines))
+    block = ["", f"Written by `make split-record` on commit {commit()}.", "",
+             rule, line(header), rule] + [line(row) for row in rows] + [rule, ""]
+    try:
+        replace_block(datasheet, BEGIN, END, block)
+    except ValueError as error:
+        fail(str(error))
 
 
 if __name__ == "__main__":

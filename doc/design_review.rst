@@ -270,15 +270,17 @@ W5   minor    The hold threshold (about 40 mV) falls to   Removed with W1 (40.6 
 9. Review runs outside CI
 -------------------------
 
-Three cases need runs longer than CI can hold, so `make review-runs`
+Four cases need runs longer than CI can hold, so `make review-runs`
 (bench/review_runs.tcl) runs them through signoff sim on the whole circuit
 and writes its results below. Each block names the command that wrote it.
 
-Case R6 puts the supply just under each trip. The comparator's delay lifts
-a rising trip measured on a ramp above the static one (at ss by 3 mV or
-more even at 2 mV/ms, F42), so at each corner the static rising trip is
-taken as the lowest of seven held supplies, 2 mV apart under the bod
-bench's 20 mV/ms trip, that gives a PG rise within 25 ms. The falling trip
+Case R6 puts the supply just under each trip. A rising trip read on a ramp
+differs from the static one by several mV: the comparator's delay lifts it
+at ss (by 3 mV or more even at 2 mV/ms, F42), and at ff a supply held at the
+ramp's trip gives no PG rise. At each corner the static rising trip is
+therefore taken as the lowest of eleven held supplies, 2 mV apart from
+12 mV under to 8 mV over the bod bench's 20 mV/ms trip, that gives a PG
+rise within 25 ms. The falling trip
 is that of the 20 mV/ms ramp, which the same delay puts under the static
 one. Ramps from 0 V that stop 5 and 15 mV under the rising trip,
 in 1 and 10 ms, must give no PG rise. Dips for 10 ms to 5 and 15 mV under
@@ -318,14 +320,14 @@ trips must agree within 5 mV.
 
 .. rate-begin
 
-Written by `make review-runs`.
+Written by `make review-runs` on commit 20e6f70.
 
 ::
 
   Ramp               Rising trip (V)  Falling trip (V)
   20 mV/ms           0.9305           0.8920
   10 mV/ms           0.9279           0.8929
-  Shift              2.69 mV          0.92 mV (met against 5 mV)
+  Shift              2.70 mV          0.91 mV (met against 5 mV)
 
 .. rate-end
 
@@ -334,7 +336,24 @@ to 70 °C, ff, and the fs crossing moved to 70 °C. The release margin at the
 mean less 3 sigma must stay at 0 mV or above.
 
 .. hot-mismatch-begin
+
+Written by `make review-runs` on commit 20e6f70 with changes not yet committed.
+
+::
+
+  Corner                     Release margin, mean less 3 sigma (mV)
+  tt_1p20V_27C at 70 C       7.19 (met)
+  ff_1p32V_70C               8.70 (met)
+  fs_1p20V_27C at 70 C       not measured: 10 of 30 samples gave a margin, the smallest 3.48 mV
+
 .. hot-mismatch-end
+
+At the fs crossing the core itself is out of its range (VREFC 0.067 V at
+70 °C in the operating point of sample 1, VREF 0.05 V at 27 °C in
+doc/crossings.rst), and 20 of its 30 samples never released within the
+bench's offset ramp. That case belongs with the skewed-corner misses that
+only trim can mend (item crossings_misses of signoff/pending). At tt moved
+to 70 °C and at ff every sample released, with the margins above.
 
 The release margin at ss, 0 °C (the project's item release_margin_ss) is
 run with 30 mismatch samples and the offset ramped at 1 mV/ms, since at the
