@@ -337,7 +337,7 @@ mean less 3 sigma must stay at 0 mV or above.
 
 .. hot-mismatch-begin
 
-Written by `make review-runs` on commit 20e6f70 with changes not yet committed.
+Written by `make review-runs` on commit 9ff3ebf with changes not yet committed.
 
 ::
 
