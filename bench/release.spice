@@ -26,10 +26,6 @@ xload     vref      0         cap_cmim  w=57.7u   l=57.7u   m=1
 * The sweep starts with CLOSE low, so the start-up is held active with
 * every other flag asserted.
 .include running_blocks.spice
-* At ss some mismatch samples need more than the default 100 Newton steps
-* from these nodesets, or gmin and source stepping fail and the measurement
-* refuses the transient fallback.
-.option itl1=1000
 .nodeset v(su_active)={vdd}
 .nodeset v(xstartup.run_b)=0       v(xstartup.run)={vdd}       v(xstartup.inject)=0
 .nodeset v(xstartup.fed_n)={vdd}   v(xstartup.fed_b)=0         v(xstartup.fed)={vdd}

@@ -18,7 +18,7 @@ the IP's area.
 The core is a leakage-biased two-transistor reference. A PMOS leaker (MLEAK)
 with zero gate-source voltage feeds, through a cascode PMOS (MCAS), a stack of
 four diode-connected NMOS cells (MCELL1 to MCELL4) that all carry the one
-leakage current. Each cell obeys the subthreshold balance
+leakage current. Each cell obeys the subthreshold balance::
 
     VGS_k = VTN_k(VSB_k) - (nN/nP)·|VTP| + nN·UT·ln( (µP·(W/L)P) / (µN·(W/L)N) )
 
@@ -104,7 +104,7 @@ bod_ladder    VDD VSS VDIV HYS                          93 identical rhigh units
 bod_cmp       VDD VSS INP INN OUT VBP                   PMOS-input comparator, INP = VDIV,
                                                         INN = VREF, full-swing OUT = BOD_OK,
                                                         weak pull-down when unbiased
-pg_logic      BOD_OK SU_ACTIVE PG VDD VSS                PG = BOD_OK and not SU_ACTIVE, PG also
+pg_logic      BOD_OK SU_ACTIVE PG VDD VSS               PG = BOD_OK and not SU_ACTIVE, PG also
                                                         drives HYS; rtl/pg_logic.sv through the
                                                         stock flow, spice/pg_logic.spice from its
                                                         netlist (one sg13g2_nor2b_2)

@@ -138,8 +138,9 @@ The core and the start-up are drawn, and their areas are signoff's figures
 from the same run as section 5. The buffer, the ladder and the comparator
 are schematics, so only the sum of their device areas (W·L of every
 transistor, resistor and capacitor in the netlist) is given, which is a
-lower bound on their drawn area. The power-good logic's area is the flow's
-core area. The 5 pF cap_cmim load is outside the IP.
+lower bound on their drawn area. The power-good logic's area is the die of
+the flow's block (flow/config.mk), one sg13g2_nor2b_2 with its fill and its
+own supply grid. The 5 pF cap_cmim load is outside the IP.
 
 ============ ============ ============ =====================================
 Block        Area (µm²)   Size (µm)    Source
@@ -149,8 +150,8 @@ vref_startup 8 157        167.0 × 48.8 drawn (Magic Tcl), signoff LVS run
 vref_buf     ≥ 182        \-           device area of the schematic
 bod_ladder   ≥ 3 117      \-           device area, 93 rhigh units 0.5 × 67 µm
 bod_cmp      ≥ 94         \-           device area of the schematic
-pg_logic     FLOW_AREA    FLOW_SIZE    core area of the flow's placed block
-Whole IP     ≥ TOTAL_AREA \-           sum of the above
+pg_logic     610          23.0 × 26.5  die of the flow's routed block
+Whole IP     ≥ 49 645     \-           sum of the above
 ============ ============ ============ =====================================
 
 8. Model and long records
@@ -167,8 +168,8 @@ equations, with ΔT = T − 27 °C:
 ============= ==================================================================== =========================================
 Part          Equation                                                             Fitted from
 ============= ==================================================================== =========================================
-Core          VREFC = vtd0 − vtd_slope·ΔT + nlnk·UT + bow2·ΔT² + bow3·ΔT³           core with its loads, 0 to 70 °C at three
-              + line·(VDD − vnom)                                                  supplies (least squares)
+Core          VREFC = vtd0 − vtd_slope·ΔT + nlnk·UT + bow2·ΔT² + bow3·ΔT³          core with its loads, 0 to 70 °C at three
+              plus line·(VDD − vnom)                                               supplies (least squares)
 Buffer        VREF target = VREFC + off0 + off1·ΔT + off2·ΔT² + off3·ΔT³           buffer alone, its input from the fitted
                                                                                    VREFC through 7 MΩ
 Settling      I(VREF) = islew·tanh(gm·(target − VREF)/islew) into the external     buffer's −3 dB frequency on 5 pF and
@@ -178,7 +179,7 @@ Headroom      VREF at half its value at vdd_start and within 1 % from vdd_run   
 Release       run and ready states settle in t_start and t_release above           10 µs ramp of core, buffer, start-up
               vdd_start; PG waits for both
 Brown-out     t_bod·dp/dt = ½(1 + tanh((VDD·k(p) − VREF)/v_bod)) − p,              ladder and comparator alone, slow
-              k(p) = k_rise + (k_fall − k_rise)·p                                   ramps up and down at 20 mV/ms
+              k(p) = k_rise + (k_fall − k_rise)·p                                  ramps up and down at 20 mV/ms
 Power-good    PG = VDD·p·released through r_pg                                     none
 ============= ==================================================================== =========================================
 

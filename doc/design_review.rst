@@ -38,7 +38,7 @@ S3   serious  PG rises below 0.80 V, falls and rises      SU_ACTIVE held until V
 M1   minor    Leaker drain fixed to VSS gives 6 to 24 %/V Cascode keeps the leaker's VSD constant,    row line at every corner
                                                           its drain tracking VDD
 M2   minor    Bias spans 1/20 to 100 times typical        Every block checked at the cold minimum     rows startup, current at ss and ff
-M3   minor    PG share of VDD from t = 0 reads the output pg_startup_frac from t = 0 until          tests/measure.test (top, largest-1)
+M3   minor    PG share of VDD from t = 0 reads the output pg_startup_frac from t = 0 until            tests/measure.test (top, largest-1)
               gate's leakage divider                      SU_ACTIVE falls, over the final VDD
 M4   minor    A settling time against the run's end can   40 ms run, final value the mean of 35 to    tests/measure.test (settle-1, settle-2)
               never fail                                  40 ms, refused if it moves 0.7 mV after
@@ -88,7 +88,7 @@ specification and doc/architecture.rst.
 ==== ======== =========================================== =========================================== ==========================================
 No.  Severity Failing case                                Fix or reason for none                      Covered by
 ==== ======== =========================================== =========================================== ==========================================
-R1   serious  The untrimmed spread (+41 % at ss, -24 % at The spread is the cells' threshold           rows function, vref_max, pg_rise at ss and
+R1   serious  The untrimmed spread (+41 % at ss, -24 % at The spread is the cells' threshold          rows function, vref_max, pg_rise at ss and
               ff) breaks function, vref_max and pg_rise,  difference, the same quantity that sets     ff (pending, doc/failures.rst F3)
               and PG never rises at ss 1.08 V             VREF0, so no sizing removes it. Trim is
                                                           later work
@@ -123,7 +123,7 @@ each finding with its fix or the reason it stays open.
 ==== ======== =========================================== =========================================== ==========================================
 No.  Severity Failing case                                Fix or reason for none                      Covered by
 ==== ======== =========================================== =========================================== ==========================================
-T1   serious  At ss and 0 °C the leakage pull-up of RUN_B RUN_B and SETTLED_B are tied to VDD by     row startup at ss (3.9 ms at 1.08 V,
+T1   serious  At ss and 0 °C the leakage pull-up of RUN_B RUN_B and SETTLED_B are tied to VDD by      row startup at ss (3.9 ms at 1.08 V,
               may lag a 10 µs ramp, so RUN reads true     cap_cmim so that they follow a fast ramp    18.0 ms at 1.32 V); rows ramps_edges and
               with the core off and no kick is given      (F17)                                       pg_valid_reference at tt
 T2   serious  SETTLED rises at 75 % of the replica's      Release needs CLOSE as well, and PG then    row pg_valid_reference (output within
@@ -199,7 +199,7 @@ and the run that now covers it.
 ==== ======== =========================================== =========================================== ==========================================
 No.  Severity Failing case                                Fix or reason for none                      Covered by
 ==== ======== =========================================== =========================================== ==========================================
-V1   serious  The stack read 0.507 V at ss and 0.267 V at A recorded search of leaker and cell sizes,  make stack-search (doc/error_budget.rst,
+V1   serious  The stack read 0.507 V at ss and 0.267 V at A recorded search of leaker and cell sizes, make stack-search (doc/error_budget.rst,
               ff; "no sizing removes the spread" rested   with two cell kinds: 0.3436, 0.3574 and     section 6); rows function, vref_max,
               on 0.15 µm fingers only                     0.3538 V at tt, ss and ff                   pg_rise at every corner
 V2   serious  A 6 mV bowl in temperature at tt, cause     The leaker's own gate current into its      make core-bowl (F20); row tc, met at tt,
@@ -289,29 +289,32 @@ hysteresis (13 mV) of its final value at each PG rise.
 
 .. near-trip-begin
 
-Written by `make review-runs` on commit fa04503 with changes not yet committed.
+Written by `make review-runs` on commit 7b9746c.
 
 ::
 
   Corner       Trip (V)  Stop (mV under)  Case                      Result
-  tt_1p20V_27C 0.9046    15               ramp up in 1.0 ms         met, 0 PG rises
-  tt_1p20V_27C 0.9046    5                ramp up in 1.0 ms         met, 0 PG rises
-  tt_1p20V_27C 0.9046    15               ramp up in 10.0 ms        met, 0 PG rises
-  tt_1p20V_27C 0.9046    5                ramp up in 10.0 ms        met, 0 PG rises
-  tt_1p20V_27C 0.8708    15               dip for 10 ms             met, 1 PG falls, 2 rises, VREF within 6.02 mV
-  tt_1p20V_27C 0.8708    5                dip for 10 ms             met, 1 PG falls, 2 rises, VREF within 5.48 mV
-  ss_1p08V_0C  0.9276    15               ramp up in 1.0 ms         met, 0 PG rises
-  ss_1p08V_0C  0.9276    5                ramp up in 1.0 ms         MISSED, 1 PG rises
-  ss_1p08V_0C  0.9276    15               ramp up in 10.0 ms        met, 0 PG rises
-  ss_1p08V_0C  0.9276    5                ramp up in 10.0 ms        MISSED, 1 PG rises
-  ss_1p08V_0C  0.8936    15               dip for 10 ms             met, 1 PG falls, 2 rises, VREF within 4.62 mV
-  ss_1p08V_0C  0.8936    5                dip for 10 ms             met, 1 PG falls, 2 rises, VREF within 4.13 mV
-  ff_1p32V_70C 0.9300    15               ramp up in 1.0 ms         met, 0 PG rises
-  ff_1p32V_70C 0.9300    5                ramp up in 1.0 ms         met, 0 PG rises
-  ff_1p32V_70C 0.9300    15               ramp up in 10.0 ms        met, 0 PG rises
-  ff_1p32V_70C 0.9300    5                ramp up in 10.0 ms        met, 0 PG rises
-  ff_1p32V_70C 0.8963    15               dip for 10 ms             met, 1 PG falls, 2 rises, VREF within 0.74 mV
-  ff_1p32V_70C 0.8963    5                dip for 10 ms             met, 1 PG falls, 2 rises, VREF within 0.73 mV
+  tt_1p20V_27C 0.9048                     ramp at 20 mV/ms          static trip taken as 0.9048 V
+  tt_1p20V_27C 0.9048    15               ramp up in 1.0 ms         met, 0 PG rises
+  tt_1p20V_27C 0.9048    5                ramp up in 1.0 ms         met, 0 PG rises
+  tt_1p20V_27C 0.9048    15               ramp up in 10.0 ms        met, 0 PG rises
+  tt_1p20V_27C 0.9048    5                ramp up in 10.0 ms        met, 0 PG rises
+  tt_1p20V_27C 0.8707    15               dip for 10 ms             met, 1 PG falls, 2 rises, VREF within 6.03 mV
+  tt_1p20V_27C 0.8707    5                dip for 10 ms             met, 1 PG falls, 2 rises, VREF within 5.49 mV
+  ss_1p08V_0C  0.9305                     ramp at 20 mV/ms          static trip taken as 0.9225 V
+  ss_1p08V_0C  0.9225    15               ramp up in 1.0 ms         met, 0 PG rises
+  ss_1p08V_0C  0.9225    5                ramp up in 1.0 ms         met, 0 PG rises
+  ss_1p08V_0C  0.9225    15               ramp up in 10.0 ms        met, 0 PG rises
+  ss_1p08V_0C  0.9225    5                ramp up in 10.0 ms        met, 0 PG rises
+  ss_1p08V_0C  0.8920    15               dip for 10 ms             met, 1 PG falls, 2 rises, VREF within 4.69 mV
+  ss_1p08V_0C  0.8920    5                dip for 10 ms             met, 1 PG falls, 2 rises, VREF within 4.20 mV
+  ff_1p32V_70C 0.9301                     ramp at 20 mV/ms          static trip taken as 0.9321 V
+  ff_1p32V_70C 0.9321    15               ramp up in 1.0 ms         met, 0 PG rises
+  ff_1p32V_70C 0.9321    5                ramp up in 1.0 ms         met, 0 PG rises
+  ff_1p32V_70C 0.9321    15               ramp up in 10.0 ms        met, 0 PG rises
+  ff_1p32V_70C 0.9321    5                ramp up in 10.0 ms        met, 0 PG rises
+  ff_1p32V_70C 0.8962    15               dip for 10 ms             met, 1 PG falls, 2 rises, VREF within 0.74 mV
+  ff_1p32V_70C 0.8962    5                dip for 10 ms             met, 1 PG falls, 2 rises, VREF within 0.73 mV
 
 .. near-trip-end
 
@@ -362,11 +365,11 @@ smallest there.
 
 .. slow-release-begin
 
-Written by `make review-runs` on commit 5d2f2a9 with changes not yet committed.
+Written by `make review-runs` on commit 7b9746c.
 
 ::
 
   Corner                     Release margin, mean less 3 sigma (mV)
-  ss_1p08V_0C, 1 mV/ms       not measured: 27 of 30 samples ran, smallest margin 2.72 mV
+  ss_1p08V_0C, 1 mV/ms       not measured: 27 of 30 samples gave a margin, the smallest 2.72 mV
 
 .. slow-release-end

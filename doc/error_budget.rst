@@ -8,7 +8,7 @@ hairline-vref error budget
 1. Output equation of the core
 ------------------------------
 
-The leaker MLEAK has its gate and source at VDD, so in subthreshold it carries
+The leaker MLEAK has its gate and source at VDD, so in subthreshold it carries::
 
     I1 = I0P·(W/L)P·exp(-|VTP| / (nP·UT))·(1 - exp(-VSD/UT))
 
@@ -19,7 +19,7 @@ diode-connected NMOS in subthreshold carrying the same current, so
 
 Equating the two gives each cell's voltage, as in "A Nanowatt Low Voltage
 Subthreshold CMOS Voltage Reference Based On 2-T" (Dehghan and Yavari),
-Section II.A, equations (2) and (3):
+Section II.A, equations (2) and (3)::
 
     VGSk = VTNk(VSBk) - (nN/nP)·|VTP| + nN·UT·ln( (µP·(W/L)P) / (µN·(W/L)N) ) + δk
 

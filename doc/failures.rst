@@ -465,3 +465,14 @@ F44. The model held VREF at its value down to a 0.29 V supply
      and within 1 % from vdd_run, both fitted from the blocks' downward
      supply sweep. At the specification's supplies the factor is within
      2e-4 of one, so model_match is unchanged.
+
+F45. Three release samples at ss reach no direct operating point
+     With the offset ramped at 1 mV/ms, 27 of 30 mismatch samples of the
+     release bench at ss, 0 °C gave a margin (the smallest 2.72 mV), and
+     samples 5, 6 and 29 reached their operating point only through the
+     transient fallback, which the measurement refuses. Raising the Newton
+     steps to 1 000 let sample 5 converge by source stepping in a scratch
+     run of its operating point alone, but in the bench (commit 7b9746c)
+     all three still fell back, so the option was taken out again. The
+     cause is not found. The item stays on signoff/pending
+     (release_margin_ss).
