@@ -476,3 +476,14 @@ F45. Three release samples at ss reach no direct operating point
      all three still fell back, so the option was taken out again. The
      cause is not found. The item stays on signoff/pending
      (release_margin_ss).
+
+F46. The model's PG fall on a slow ramp sat 2.0 mV under its fitted trip (ss)
+     Once the model's VREF followed its headroom (F44), the CI run of
+     1455edd read the model's PG fall at ss 1.999 mV under the fitted
+     falling trip, against the project's 2 mV. Cause: the trips are fitted
+     with VREF at its value for 0.92 V, while at the falling trip (0.893 V
+     at ss) the model's VREF is 0.45 mV lower, as the transistors' is
+     (row vref_at_falling_trip, 0.54 mV), and the trip follows VREF / k.
+     Fix: the bench compares each PG edge with the trip that the model's own
+     VREF sets at that moment (fit::pg_edge_errors), which is what the
+     regenerative node must meet: -0.02 and -0.49 mV at ss.

@@ -389,7 +389,8 @@ proc bench::main {} {
         if {$pg < 0.9 * $supply} { error "model PG low at [format %.3f $supply] V in the temperature sweep" }
     }
 
-    lassign [fit::pg_edges model_ramp.txt] ramp_rise ramp_fall
+    lassign [fit::pg_edge_errors model_ramp.txt [dict get $params k_rise] [dict get $params k_fall]] \
+        ramp_rise_err ramp_fall_err
 
     # ---- Figures -----------------------------------------------------------------------
     measure::say err_mv [expr {1e3 * $err}]
@@ -397,8 +398,8 @@ proc bench::main {} {
     measure::say trip_rise_v $trip_rise
     measure::say trip_fall_v $trip_fall
     measure::say hyst_mv [expr {1e3 * ($trip_rise - $trip_fall)}]
-    measure::say ramp_rise_err_mv [expr {1e3 * ($ramp_rise - $trip_rise)}]
-    measure::say ramp_fall_err_mv [expr {1e3 * ($ramp_fall - $trip_fall)}]
+    measure::say ramp_rise_err_mv [expr {1e3 * $ramp_rise_err}]
+    measure::say ramp_fall_err_mv [expr {1e3 * $ramp_fall_err}]
     measure::say start_ms [expr {1e3 * $t_start}]
     measure::say release_ms [expr {1e3 * $t_release}]
     measure::say vdd_start_v $vdd_start

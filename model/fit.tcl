@@ -575,6 +575,37 @@ proc fit::pg_edges {path} {
         [measure::value_at $times $supplies [measure::first_edge $edges fall]]]
 }
 
+# The supply at PG's rise less the trip that the model's own VREF sets there
+# (VREF / k_rise), and the same at the fall (VREF / k_fall), in volts. Below
+# vdd_run VREF is short of its value, so the trips move with it.
+proc fit::pg_edge_errors {path k_rise k_fall} {
+    set table [measure::read_table $path]
+    set times {}
+    set supplies {}
+    set flags {}
+    set references {}
+    foreach t [measure::column $table time] s [measure::column $table v(vdd)] \
+            r [measure::column $table v(vref)] pg [measure::column $table v(pg)] {
+        if {$s < 0.3} { continue }
+        lappend times $t
+        lappend supplies $s
+        lappend references $r
+        lappend flags $pg
+    }
+    if {[llength $times] < 2} { error "$path never reaches 0.3 V" }
+    set edges [measure::crossings $times $flags [measure::logic_levels $supplies]]
+    if {[measure::count_edges $edges rise] != 1 || [measure::count_edges $edges fall] != 1} {
+        error "PG made [llength $edges] edges in $path, expected one rise and one fall"
+    }
+    set errors {}
+    foreach direction {rise fall} ratio [list $k_rise $k_fall] {
+        set t [measure::first_edge $edges $direction]
+        lappend errors [expr {[measure::value_at $times $supplies $t]
+                              - [measure::value_at $times $references $t] / $ratio}]
+    }
+    return $errors
+}
+
 # ---- Parameter file -------------------------------------------------------------
 
 proc fit::write_params {path corner params} {

@@ -258,6 +258,22 @@ test edges-1 {PG edges of a ramp up and down} -body {
     lmap v [fit::pg_edges $path] { format %.3f $v }
 } -result {0.907 0.874}
 
+test edges-3 {PG edges against the trips that VREF sets, both orders} -body {
+    # VREF 0.35 V on the way up and 0.345 V on the way down, 11 mV steps;
+    # PG's rise is read at 0.9075 V against 0.35 / 0.38 = 0.92105 V, and
+    # its fall at 0.8855 V against 0.345 / 0.3942 = 0.87519 V
+    set rows {}
+    for {set k 0} {$k <= 200} {incr k} {
+        set t [expr {$k * 1e-3}]
+        set s [expr {$k <= 100 ? 0.011 * $k : 0.011 * (200 - $k)}]
+        set r [expr {$k <= 100 ? 0.35 : 0.345}]
+        set pg [expr {($k <= 100 && $s > 0.9105) || ($k > 100 && $s > 0.8805) ? $s : 0.0}]
+        lappend rows "$t $s $r $pg"
+    }
+    set path [write_table ramp.txt "time v(vdd) v(vref) v(pg)" $rows]
+    lmap v [fit::pg_edge_errors $path 0.38 0.3942] { format %.1f [expr {1e3 * $v}] }
+} -result {-13.6 10.3}
+
 test edges-2 {a PG that never rises fails} -body {
     set rows {}
     for {set k 0} {$k <= 20} {incr k} { lappend rows "[expr {$k * 1e-3}] [expr {0.05 * $k}] 0.35 0.0" }

@@ -126,7 +126,9 @@ follows it back down.
 
 The supply current of each block at tt, 1.2 V, 27 °C comes from a 25 ms
 transient of the whole circuit, each block fed through its own ammeter and
-averaged over 20 to 25 ms (`make sim`, bench split, on 2026-12-25).
+averaged over 20 to 25 ms (`make split-record`, bench split, on commit
+20e6f70). doc/datasheet.rst, section 6, gives the same split at both
+temperature ends of every corner.
 
 | Block | Current (nA) |
 |-------|--------------|
@@ -135,12 +137,11 @@ averaged over 20 to 25 ms (`make sim`, bench split, on 2026-12-25).
 | vref_buf     | 102.2 |
 | bod_cmp      | 34.9 |
 | bod_ladder   | 61.4 |
-| PG gate      | 0.15 |
-| Total        | 254.6 |
+| pg_logic     | 0.22 |
+| Total        | 254.7 |
 
 The bias currents follow the leakage, so the supply current grows with
-temperature and at ff. doc/error_budget.rst, section 4, gives the core's
-current and IU at both temperature ends of every corner.
+temperature and at ff, to 3.26 µA at ff and 70 °C.
 
 The drawn blocks' areas are signoff's figures from their LVS runs.
 
@@ -148,10 +149,15 @@ The drawn blocks' areas are signoff's figures from their LVS runs.
 |-------|------------|-----------|
 | vref_core | 37 485 | 719.5 × 52.1 |
 | vref_startup | 8 157 | 167.0 × 48.8 |
+| pg_logic (flow's die) | 610 | 23.0 × 26.5 |
+
+The buffer, ladder and comparator are schematics; doc/datasheet.rst,
+section 7, gives their device areas and the whole, at least 49 645 µm².
 
 doc/plots/vref_tc.png shows VREF over 0 to 70 °C at the three corners, and
 doc/plots/layout_vref_core.png and doc/plots/layout_vref_startup.png the
-drawn blocks (`make plots`).
+drawn blocks (`make plots`). The datasheet's plots (doc/plots/datasheet_*.png)
+are drawn from the tables of the CI run named in its section 5.
 
 ## 4. Use
 
