@@ -67,11 +67,13 @@ Every row of the specification and the project's own rows are listed
 below with their limit, the worst value over the corners where the row
 applies, and the corner that gave it. The corners are tt at 1.2 V and 27 °C,
 ss at 1.08 V and 0 °C, and ff at 1.32 V and 70 °C. Every figure is from
-the run of .ci/run on a clean clone of commit 093bbdb on 2026-12-25
-(`signoff run`, 18 minutes on 8 cores), with the core and the start-up
+the run of .ci/run on a clean clone of commit 1455edd on 2026-12-25
+(`make test`, 17.9 minutes on 8 cores), with the core and the start-up
 simulated from their merged extracted layouts and the other blocks as
 schematics. The two block-alone rows are from the same run's vref_core and
-vref_startup configurations.
+vref_startup configurations. The model's two ramp rows are from the CI run
+of the final commit (doc/failures.rst, F46), and doc/datasheet.rst,
+section 5, gives every row with its source.
 The reason for each pending row is in signoff/pending.
 
 | Row | Limit | Worst value | Corner | Status |
@@ -79,12 +81,12 @@ The reason for each pending row is in signoff/pending.
 | function_typ | 0.335 to 0.365 V | 0.3434 V | tt | met |
 | function | 0.30 to 0.42 V | 0.3434 to 0.3538 V | tt, ff | met |
 | vref_max | ≤ 0.42 V | 0.361 V | ff | met |
-| current | ≤ 400 nA | 254.6 nA | tt | met |
+| current | ≤ 400 nA | 254.7 nA | tt | met |
 | tc | ≤ 200 ppm/°C | 422 ppm/°C (192 at tt, 296 at ff) | ss | pending |
 | line | ≤ 3 %/V | 0.61 %/V | ss | met |
 | psrr_100hz | ≥ 30 dB | 41.7 dB (68.4 at tt, 65.4 at ff) | ss | met |
 | startup | ≤ 20 ms | 6.6 ms | ss | met |
-| pg_during_startup | ≤ 0.1 of VDD | 0.094 | ss | met |
+| pg_during_startup | ≤ 0.1 of VDD | 0.096 | ss | met |
 | pg_final | ≥ 0.9 of VDD | 1.00 | all | met |
 | pg_rise | 0.80 to 1.06 V | 0.905 to 0.931 V | tt, ss | met |
 | pg_hysteresis | 15 to 60 mV | 33.9 to 38.5 mV | ff, ss | met |
@@ -92,31 +94,36 @@ The reason for each pending row is in signoff/pending.
 | phase_margin | ≥ 55° | 86.5° | ff | met |
 | psrr_1mhz (stretch) | ≥ 25 dB | 28.3 dB | ff | met |
 | noise (stretch) | ≤ 30 µV | 32.4 µV (24.4 at tt and ff) | ss | not met |
-| model_match | ≤ 1 mV | no model yet | tt | pending |
-| logic_bench, logic_reset | 0 | no logic yet | tt | pending |
-| flow_violations, flow_slack_slow, flow_slack_fast | 0, ≥ 0 ns | no flow yet | tt | pending |
+| model_match | ≤ 1 mV | 0.030 mV (0 to 70 °C, Verilog-A model against the whole circuit) | tt | met |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs (Icarus) | tt | met |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0, ≥ 0 ns | 0 violations, 1.200 ns slow, 1.091 ns fast (5 % derate) | tt | met |
 | ramps_edges (own) | exactly 1 | 1 on every ramp | all | met |
 | ramps_first_edge (own) | ≥ 0.80 V | 0.905 V | tt | met |
-| pg_valid_reference (own) | ≤ 13 mV | 0.47 mV | tt | met |
+| pg_valid_reference (own) | ≤ 13 mV | 0.48 mV | tt | met |
 | ramps_below_trip (own) | 0 rises | 0 | all | met |
 | bod_rise_edges, bod_fall_edges (own) | exactly 1 | 1 | all | met |
 | bod_logic_rise_edges, bod_logic_fall_edges (own) | exactly 1 | 1 | all | met |
-| pg_low_below_trip (own) | ≤ 0.5 of VDD | 0.0069 | ff | met |
+| pg_low_below_trip (own) | ≤ 0.5 of VDD | 0.0059 | ff | met |
 | vref_at_falling_trip (own) | ≤ 1 mV | 0.54 mV | ss | met |
-| pg_through_steps (own) | ≥ 0.9 of VDD | 0.99998 | all | met |
+| pg_through_steps (own) | ≥ 0.9 of VDD | 0.99999 | all | met |
 | pg_valid_after_dip (own) | ≤ 13 mV | 56.7 mV (29.3 at tt, 1.9 at ff) | ss | pending |
 | pg_back_after_dip (own) | ≥ 0.9 of VDD | 1.00 | all | met |
 | release_margin (own) | mean less 3σ ≥ 0 mV | 2.2 mV (30 samples) | tt | met |
 | su_mc_pg_rises (own) | exactly 1 | 1 in each of 30 samples | tt | met |
 | su_mc_vref_at_release (own) | ≤ 13 mV | 0.69 mV (30 samples) | tt | met |
 | su_mc_startup (own) | ≤ 20 ms | 0.077 ms (30 samples) | tt | met |
-| vref_core: core_vrefc (own, drawn core alone) | 0.30 to 0.42 V | 0.346 to 0.356 V | all | met |
+| model_trip_rise (own) | 0.80 to 1.06 V | 0.905 to 0.931 V (model, fitted from the blocks) | tt, ff | met |
+| model_hysteresis (own) | 15 to 60 mV | 33.9 to 35.0 mV (model) | ff, ss | met |
+| model_ramp_rise, model_ramp_fall (own) | ±2 mV | -0.28 to 0.10 mV at tt and ff, -0.49 mV at ss (model alone, slow ramp) | ss | met |
+| vref_core: core_vrefc (own, drawn core alone) | 0.30 to 0.42 V | 0.346 to 0.357 V | all | met |
 | vref_startup: startup_released (own, drawn start-up alone) | ≤ 0.1 of VDD | 1.4e-6 | ff | met |
 
-The temperature coefficient at ss and ff is the one binding row still open.
-The leaker's own gate current into its drain bends the output at the cold
-end (doc/failures.rst, F20), and three recorded attempts, one of them the
-stack search, did not bring it under 200 ppm/°C at ss and ff (F22). The
+The temperature coefficient at ss and ff is the one binding row still open,
+and it is out of reach untrimmed. The leaker's own gate current into its
+drain bends the output at the cold end (doc/failures.rst, F20), and three
+recorded attempts, one of them the stack search over 12 leaker kinds, 24
+cell kinds and two to six cells at tt, ss and ff, did not bring it under
+200 ppm/°C at ss and ff (F22). The specification leaves trim of the TC to later work. The
 project's row pg_valid_after_dip is open at tt and ss after three recorded
 attempts (F40): on a fast return from a dip the cascode leaves triode, the
 charge on the leaker's drain overshoots VREFC, and PG rises while VREF
