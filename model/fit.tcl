@@ -553,57 +553,51 @@ proc fit::trip {supplies bod_ok direction} {
     return $supply
 }
 
-# Supply at the one PG rise and the one PG fall of a ramp up and down, PG
-# judged against half the supply from 0.3 V of supply.
-proc fit::pg_edges {path} {
+# The powered part of a ramp up and down (supply from 0.3 V) and its PG
+# edges, judged against half the supply; exactly one rise and one fall.
+# Returns the times, supplies, VREF and edges as a dict.
+proc fit::ramp_edges {path} {
     set table [measure::read_table $path]
-    set times {}
-    set supplies {}
+    set ramp [dict create times {} supplies {} references {}]
     set flags {}
-    foreach t [measure::column $table time] s [measure::column $table v(vdd)] pg [measure::column $table v(pg)] {
+    foreach t [measure::column $table time] s [measure::column $table v(vdd)] \
+            r [measure::column $table v(vref)] pg [measure::column $table v(pg)] {
         if {$s < 0.3} { continue }
-        lappend times $t
-        lappend supplies $s
+        dict lappend ramp times $t
+        dict lappend ramp supplies $s
+        dict lappend ramp references $r
         lappend flags $pg
     }
+    set times [dict get $ramp times]
     if {[llength $times] < 2} { error "$path never reaches 0.3 V" }
-    set edges [measure::crossings $times $flags [measure::logic_levels $supplies]]
+    set edges [measure::crossings $times $flags [measure::logic_levels [dict get $ramp supplies]]]
     if {[measure::count_edges $edges rise] != 1 || [measure::count_edges $edges fall] != 1} {
         error "PG made [llength $edges] edges in $path, expected one rise and one fall"
     }
-    return [list [measure::value_at $times $supplies [measure::first_edge $edges rise]] \
-        [measure::value_at $times $supplies [measure::first_edge $edges fall]]]
+    dict set ramp rise [measure::first_edge $edges rise]
+    dict set ramp fall [measure::first_edge $edges fall]
+    return $ramp
+}
+
+# Supply at the one PG rise and the one PG fall of a ramp up and down.
+proc fit::pg_edges {path} {
+    set ramp [ramp_edges $path]
+    lmap direction {rise fall} {
+        measure::value_at [dict get $ramp times] [dict get $ramp supplies] [dict get $ramp $direction]
+    }
 }
 
 # The supply at PG's rise less the trip that the model's own VREF sets there
 # (VREF / k_rise), and the same at the fall (VREF / k_fall), in volts. Below
 # vdd_run VREF is short of its value, so the trips move with it.
 proc fit::pg_edge_errors {path k_rise k_fall} {
-    set table [measure::read_table $path]
-    set times {}
-    set supplies {}
-    set flags {}
-    set references {}
-    foreach t [measure::column $table time] s [measure::column $table v(vdd)] \
-            r [measure::column $table v(vref)] pg [measure::column $table v(pg)] {
-        if {$s < 0.3} { continue }
-        lappend times $t
-        lappend supplies $s
-        lappend references $r
-        lappend flags $pg
+    set ramp [ramp_edges $path]
+    set times [dict get $ramp times]
+    lmap direction {rise fall} ratio [list $k_rise $k_fall] {
+        set t [dict get $ramp $direction]
+        expr {[measure::value_at $times [dict get $ramp supplies] $t]
+              - [measure::value_at $times [dict get $ramp references] $t] / $ratio}
     }
-    if {[llength $times] < 2} { error "$path never reaches 0.3 V" }
-    set edges [measure::crossings $times $flags [measure::logic_levels $supplies]]
-    if {[measure::count_edges $edges rise] != 1 || [measure::count_edges $edges fall] != 1} {
-        error "PG made [llength $edges] edges in $path, expected one rise and one fall"
-    }
-    set errors {}
-    foreach direction {rise fall} ratio [list $k_rise $k_fall] {
-        set t [measure::first_edge $edges $direction]
-        lappend errors [expr {[measure::value_at $times $supplies $t]
-                              - [measure::value_at $times $references $t] / $ratio}]
-    }
-    return $errors
 }
 
 # ---- Parameter file -------------------------------------------------------------
