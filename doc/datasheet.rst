@@ -57,6 +57,12 @@ bod_cmp      VDD VSS INP INN OUT VBP                  PMOS-input comparator, OUT
 pg_logic     BOD_OK SU_ACTIVE PG VDD VSS              standard cells from the logic flow
 ============ ======================================== ==========================================
 
+The power-good logic is rtl/pg_logic.sv, taken through the kit's stock
+OpenROAD flow by flow/run.sh against a virtual clock. It maps to one
+sg13g2_nor2b_2, and spice/pg_logic.spice is written from the flow's netlist,
+so the whole circuit simulates the cell that was placed and routed. Its
+bench, reset test, violations and slack are rows of section 5.
+
 3. Ports
 --------
 
@@ -102,7 +108,7 @@ reason for every missed row is in signoff/pending.
 
 .. rows-begin
 
-Figures of the CI run of commit 1455edd (.ci/run on a clean clone, 2026-12-25).
+Figures of the CI run of commit 54812fb (.ci/run on a clean clone, 2026-12-25, 17.6 minutes).
 
 ===================== ================ ============= ====================================== ============== ================
 Row                   Limit            Value (worst) Corner                                 Source         Status
@@ -148,8 +154,8 @@ su_mc_vref_at_release ≤ 13             0.68811 mV    tt_1p20V_27C run_ms=10 sa
 su_mc_startup         ≤ 20             0.077119 ms   tt_1p20V_27C run_ms=10 sample 14       extracted core met
 model_trip_rise       ≥ 0.8, ≤ 1.06    0.90488 V     tt_1p20V_27C                           model          met
 model_hysteresis      ≥ 15, ≤ 60       33.941 mV     ff_1p32V_70C                           model          met
-model_ramp_rise       ≥ -2, ≤ 2        -0.5669 mV    tt_1p20V_27C                           model          met
-model_ramp_fall       ≥ -2, ≤ 2        -1.9995 mV    ss_1p08V_0C                            model          met
+model_ramp_rise       ≥ -2, ≤ 2        -0.28005 mV   tt_1p20V_27C                           model          met
+model_ramp_fall       ≥ -2, ≤ 2        -0.49186 mV   ss_1p08V_0C                            model          met
 core_vrefc            ≥ 0.3, ≤ 0.42    0.34617 V     tt_1p20V_27C                           extracted      met
 startup_released      ≤ 0.1            1.4573e-06    ff_1p32V_70C                           extracted      met
 ===================== ================ ============= ====================================== ============== ================

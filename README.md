@@ -67,13 +67,12 @@ Every row of the specification and the project's own rows are listed
 below with their limit, the worst value over the corners where the row
 applies, and the corner that gave it. The corners are tt at 1.2 V and 27 °C,
 ss at 1.08 V and 0 °C, and ff at 1.32 V and 70 °C. Every figure is from
-the run of .ci/run on a clean clone of commit 1455edd on 2026-12-25
-(`make test`, 17.9 minutes on 8 cores), with the core and the start-up
+the run of .ci/run on a clean clone of commit 54812fb on 2026-12-25
+(`make test`, 17.6 minutes on 8 cores), with the core and the start-up
 simulated from their merged extracted layouts and the other blocks as
 schematics. The two block-alone rows are from the same run's vref_core and
-vref_startup configurations. The model's two ramp rows are from the CI run
-of the final commit (doc/failures.rst, F46), and doc/datasheet.rst,
-section 5, gives every row with its source.
+vref_startup configurations. doc/datasheet.rst, section 5, gives every row
+with its source.
 The reason for each pending row is in signoff/pending.
 
 | Row | Limit | Worst value | Corner | Status |
