@@ -52,11 +52,10 @@ proc bench::write_file {path text} {
 
 # The include lines of every deck: the corner's header and leaves, the kit's
 # standard cells (the leaves do not bring them), and the top with its logic
-# for the decks of the whole circuit.
+# for the decks of the whole circuit. bench::main has set PDK_ROOT.
 proc bench::includes {whole} {
     global root env
-    set pdk_root [expr {[info exists env(PDK_ROOT)] && $env(PDK_ROOT) ne {} ? $env(PDK_ROOT) : "/opt/pdk"}]
-    set cells [file join $pdk_root ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+    set cells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
     if {![file readable $cells]} { error "no standard cells at $cells" }
     set lines [list \
         ".include [require SIGNOFF_HEADER]" \
@@ -367,10 +366,9 @@ proc bench::main {} {
     fit::write_params $params_file $corner $params
 
     # ---- Model runs -------------------------------------------------------------------
-    set models [includes 0]
-    deck model_tc.spice model_tc [list @INCLUDE@ $models @PARAMS@ $params_file @OSDI@ $osdi @TSTEP@ $top_step]
+    deck model_tc.spice model_tc [list @INCLUDE@ $blocks @PARAMS@ $params_file @OSDI@ $osdi @TSTEP@ $top_step]
     set t_top [expr {$ramp_top / $ramp_rate}]
-    deck model_ramp.spice model_ramp [list @INCLUDE@ $models @PARAMS@ $params_file @OSDI@ $osdi \
+    deck model_ramp.spice model_ramp [list @INCLUDE@ $blocks @PARAMS@ $params_file @OSDI@ $osdi \
         @VTOP@ $ramp_top @TTOP@ $t_top @TSTOP@ [expr {2.0 * $t_top}] @TSTEP@ 20u]
     run {model_tc model_ramp}
 

@@ -330,13 +330,7 @@ proc fit::rational {frequencies real_parts imaginary_parts order fnorm} {
             set d [cabs [cpoly $denominator [list 0.0 $w]]]
             set weight [expr {1.0 / ($d * hypot($re, $im))}]
             # N(jw) - H D(jw) = H, unknowns b0..bn, a1..an
-            set real_row {}
-            set imag_row {}
-            for {set k 0} {$k <= $order} {incr k} {
-                lassign [jpower $w $k] pr pi
-                lappend real_row [expr {$weight * $pr}]
-                lappend imag_row [expr {$weight * $pi}]
-            }
+            lassign [power_rows $w $order $weight] real_row imag_row
             for {set k 1} {$k <= $order} {incr k} {
                 lassign [cmul [list $re $im] [jpower $w $k]] hr hi
                 lappend real_row [expr {-$weight * $hr}]
@@ -386,6 +380,19 @@ proc fit::jpower {w k} {
     }
 }
 
+# Real and imaginary rows of weight * (jw)^k for k = 0..order, the numerator's
+# columns of a least-squares fit at one frequency.
+proc fit::power_rows {w order weight} {
+    set real_row {}
+    set imag_row {}
+    for {set k 0} {$k <= $order} {incr k} {
+        lassign [jpower $w $k] pr pi
+        lappend real_row [expr {$weight * $pr}]
+        lappend imag_row [expr {$weight * $pi}]
+    }
+    return [list $real_row $imag_row]
+}
+
 proc fit::numerator_for {points denominator order} {
     set rows {}
     set rhs {}
@@ -394,13 +401,7 @@ proc fit::numerator_for {points denominator order} {
         set d [cpoly $denominator [list 0.0 $w]]
         set weight [expr {1.0 / ([cabs $d] * hypot($re, $im))}]
         lassign [cmul [list $re $im] $d] target_re target_im
-        set real_row {}
-        set imag_row {}
-        for {set k 0} {$k <= $order} {incr k} {
-            lassign [jpower $w $k] pr pi
-            lappend real_row [expr {$weight * $pr}]
-            lappend imag_row [expr {$weight * $pi}]
-        }
+        lassign [power_rows $w $order $weight] real_row imag_row
         lappend rows $real_row $imag_row
         lappend rhs [expr {$weight * $target_re}] [expr {$weight * $target_im}]
     }
