@@ -9,13 +9,15 @@
 # (NAME is the case with '_' as '-'). A run that leaves no figures stops the
 # script; a missed row is recorded, not hidden.
 
-set config  signoff/hairline_vref.toml
 set corners {tt_1p20V_27C ss_1p08V_0C ff_1p32V_70C}
 
 # ---- Runs ---------------------------------------------------------------------
 
 proc sim {out bench args} {
-    global config
+    sim_in signoff/hairline_vref.toml $out $bench {*}$args
+}
+
+proc sim_in {config out bench args} {
     file delete -force $out
     # signoff sim exits 1 when a row is missed; the figures are read below
     set cores [expr {[info exists ::env(REVIEW_CORES)] ? $::env(REVIEW_CORES) : 2}]
@@ -167,12 +169,10 @@ proc hot_mismatch {out} {
     foreach entry $runs {
         lassign $entry corner config extra
         set run [file join $out release_$corner]
-        set ::config $config
-        sim $run release --corner $corner --samples 30 {*}$extra
+        sim_in $config $run release --corner $corner --samples 30 {*}$extra
         set label [expr {$extra eq "" ? $corner : "$corner at 70 C"}]
         lappend lines [format "%-26s %s" $label [margin_or_samples $run]]
     }
-    set ::config signoff/hairline_vref.toml
     return $lines
 }
 
