@@ -58,12 +58,18 @@ clean:
 # Shortest bench of each block at the crossings of the ranges (outside CI)
 CROSS_BENCHES := tc stability top bod
 CROSS_CORNERS := ss_1p32V_0C ff_1p08V_70C ss_1p08V_0C_rcbcs ff_1p32V_70C_rcwcs sf_1p20V_27C fs_1p20V_27C
+SKEWED_CORNERS := sf_1p20V_27C fs_1p20V_27C
 crossings: netlists
 	@mkdir -p $(BUILD)/crossings
 	@for bench in $(CROSS_BENCHES); do for corner in $(CROSS_CORNERS); do \
 	  echo "$$bench $$corner"; done; done | \
 	  xargs -P 2 -n 2 sh -c 'signoff sim crossings/crossings.toml $$0 --corner $$1 --samples 0 \
 	    --out $(BUILD)/crossings/run_$$0_$$1 > $(BUILD)/crossings/$$0@$$1.log 2>&1; true'
+	# PG on a reference out of its range, at the skewed corners only
+	for corner in $(SKEWED_CORNERS); do \
+	  signoff sim crossings/crossings.toml pg_low --corner $$corner --samples 0 \
+	    --out $(BUILD)/crossings/run_pg_low_$$corner > $(BUILD)/crossings/pg_low@$$corner.log 2>&1; true; \
+	done
 	tclsh crossings/report.tcl $(BUILD)/crossings "$(CROSS_BENCHES)" "$(CROSS_CORNERS)" > doc/crossings.rst
 
 # Supply current by block at tt and at both temperature ends of every corner
@@ -95,6 +101,7 @@ include mk/stack.mk
 include mk/logic.mk
 include mk/symbols.mk
 include mk/model.mk
+include mk/events.mk
 
 # Plots for the docs (outside CI): VREF over temperature and the drawn blocks
 plots: netlists layout-merged layout-png

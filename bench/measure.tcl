@@ -553,6 +553,61 @@ proc measure::report_dips {folder} {
     say pg_final_frac [expr {[window_mean $times $pg [expr {$end - 1e-3}] $end] / [lindex $supply end]}]
 }
 
+# Supply events from a settled supply: the output's largest distance from its
+# final value at any instant while PG is high, from PG's first rise on. PG is
+# read as logic on the same supply, from 0.3 V of supply, and the instants of
+# its edges count as high so that a value between two samples is not missed.
+proc measure::report_events {folder} {
+    load [file join $folder events.txt] time times v(vdd) supply v(vref) vref v(pg) pg
+    set end [lindex $times end]
+    set last [window_mean $times $vref [expr {$end - 1e-3}] $end]
+    set before [window_mean $times $vref [expr {$end - 2e-3}] [expr {$end - 1e-3}]]
+    if {abs($last - $before) > 0.5e-3} {
+        error [format "VREF still moving: %.3g mV between the last two 1 ms windows" \
+            [expr {1e3 * ($last - $before)}]]
+    }
+    set final [window_mean $times $vref [expr {$end - 2e-3}] $end]
+
+    set edges [logic_edges $times $supply $pg]
+    set rises [count_edges $edges rise]
+    if {$rises == 0} { error "PG never rose" }
+    set first [first_edge $edges rise]
+
+    set worst 0.0
+    foreach edge $edges {
+        set t [lindex $edge 0]
+        if {$t >= $first} {
+            set worst [expr {max($worst, abs([value_at $times $vref $t] - $final))}]
+        }
+    }
+    foreach t $times s $supply p $pg v $vref level [logic_levels $supply] {
+        if {$t >= $first && $s >= 0.3 && $p > $level} {
+            set worst [expr {max($worst, abs($v - $final))}]
+        }
+    }
+
+    say vref_error_pg_high_mv [expr {1e3 * $worst}]
+    say pg_rises $rises
+    set window_start [expr {$end - 1e-3}]
+    say pg_final_frac [expr {[window_mean $times $pg $window_start $end] / [window_mean $times $supply $window_start $end]}]
+}
+
+# A reference out of its range at a skewed corner: PG's largest share of the
+# supply once the supply is within 1 % of its final value, and the output.
+proc measure::report_pg_low {folder} {
+    load [file join $folder top.txt] time times v(vdd) supply v(vref) vref v(pg) pg
+    set end [lindex $times end]
+    set final_supply [window_mean $times $supply [expr {$end - 1e-3}] $end]
+    set share {}
+    foreach s $supply p $pg {
+        if {$share eq {} && $s < 0.99 * $final_supply} { continue }
+        set share [expr {$share eq {} ? $p / $s : max($share, $p / $s)}]
+    }
+    if {$share eq {}} { error "supply never came within 1 % of its final value" }
+    say pg_high_frac $share
+    say vref_v [window_mean $times $vref [expr {$end - 5e-3}] $end]
+}
+
 # Supply steps inside the range once settled: PG must stay high.
 proc measure::report_steps {folder} {
     load [file join $folder steps.txt] time times v(vdd) supply v(pg) pg

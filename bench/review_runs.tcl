@@ -2,7 +2,7 @@
 # review_runs.tcl : design-review runs outside CI
 # ------------------------------------------------------------------------------
 #
-#   tclsh bench/review_runs.tcl near_trip|rate|hot_mismatch|slow_release OUT DOC
+#   tclsh bench/review_runs.tcl near_trip|rate|hot_mismatch|slow_release|supply_events OUT DOC
 #
 # Runs the benches of one review case through signoff sim into OUT, and
 # writes what they gave between ".. NAME-begin" and ".. NAME-end" of DOC
@@ -216,6 +216,93 @@ proc release_margin {run} {
     return [format "%.2f (%s)" $value [expr {$value >= 0 ? "met" : "MISSED"}]]
 }
 
+# ---- Supply events ------------------------------------------------------------
+
+# Bench events at every corner: 24 events each, the output's largest distance
+# from its final value while PG is high against 13 mV. A case that gives no
+# figure is listed with the reason from its log.
+proc supply_events {out} {
+    global corners
+    set events {}
+    for {set event 1} {$event <= 24} {incr event} { lappend events $event }
+    foreach corner $corners {
+        sim [file join $out $corner] events --corner $corner --at event=[join $events ,]
+    }
+    return [event_lines $out $corners $events]
+}
+
+# The event of each number, as the table of bench/events.spice has it
+proc event_words {event} {
+    set kind [expr {($event - 1) / 4}]
+    set hold [lindex {"10 µs" "100 µs" "1 ms" "10 ms"} [expr {($event - 1) % 4}]]
+    if {$kind == 5} { return "switched off for $hold" }
+    set level [lindex {"0 V" "0.3 V" "0.6 V" "15 mV under the falling trip" "30 mV over the falling trip"} $kind]
+    return "dip to $level for $hold"
+}
+
+proc event_lines {out corners events} {
+    set limit_mv 13
+    set lines {}
+    set header "%-13s %-6s %-48s %-11s %-9s %-9s %s"
+    lappend lines [format $header Corner Event "Supply event" "Error (mV)" "PG rises" "PG final" Result]
+    set worst_lines {}
+    foreach corner $corners {
+        set folder [file join $out $corner]
+        # a corner whose every run failed has no post.log at all
+        if {[catch {figures $folder events} found]} { set found [dict create] }
+        set measured {}
+        set unmeasured {}
+        foreach event $events {
+            set run [lsearch -inline -regexp [dict keys $found] "^${corner}_event_${event}(\\.0)?\$"]
+            set error_mv {}
+            if {$run ne ""} {
+                set values [dict get $found $run]
+                if {[dict exists $values vref_error_pg_high_mv]} {
+                    set error_mv [first $found $run vref_error_pg_high_mv]
+                    set rises [first $found $run pg_rises]
+                    set final [first $found $run pg_final_frac]
+                }
+            }
+            if {$error_mv eq ""} {
+                lappend unmeasured $event
+                lappend lines [format $header $corner $event [event_words $event] "no figure" "" "" \
+                    [event_failure $folder $corner $event]]
+                continue
+            }
+            lappend measured [list $event $error_mv]
+            lappend lines [format $header $corner $event [event_words $event] [format %.2f $error_mv] \
+                [format %.0f $rises] [format %.3f $final] [expr {$error_mv <= $limit_mv ? "met" : "missed"}]]
+        }
+        # cases without a figure rank first, since nothing bounds them
+        set ranked [lmap event $unmeasured { set event "$event (no figure)" }]
+        foreach entry [lsort -real -decreasing -index 1 $measured] {
+            lappend ranked [lindex $entry 0]
+        }
+        lappend worst_lines "Worst six at $corner: events [join [lrange $ranked 0 5] {, }]"
+    }
+    return [concat $lines $worst_lines]
+}
+
+# The reason an event gave no figure: the first error in its post or run log
+proc event_failure {folder corner event} {
+    set runs [glob -nocomplain -directory [file join $folder spec events] ${corner}_event_$event ${corner}_event_$event.0]
+    if {[llength $runs] == 0} { return "no run (see $folder.log)" }
+    set run [lindex $runs 0]
+    foreach name {post.log run.log} {
+        set path [file join $run $name]
+        if {![file readable $path]} { continue }
+        set handle [open $path r]
+        set text [read $handle]
+        close $handle
+        foreach line [split $text \n] {
+            if {[regexp {^\s*(measure events: .*|(?:(?:Error|ERROR|Fatal|FATAL)\y(?!\s*=)|error:|.*Timestep too small|.*simulation\(s\) aborted).*)$} $line -> reason]} {
+                return [string trim $reason]
+            }
+        }
+    }
+    return "no figure printed (see $run)"
+}
+
 # ---- Document -----------------------------------------------------------------
 
 proc write_block {doc name command lines} {
@@ -240,19 +327,25 @@ proc write_block {doc name command lines} {
     close $handle
 }
 
+# ---- Command line -------------------------------------------------------------
+
+# Sourced by the tests for the writers alone
+if {![info exists argv0] || [file tail $argv0] ne "review_runs.tcl"} { return }
+
 if {[llength $argv] != 3} {
-    puts stderr "usage: tclsh bench/review_runs.tcl near_trip|rate|hot_mismatch|slow_release OUT DOC"
+    puts stderr "usage: tclsh bench/review_runs.tcl near_trip|rate|hot_mismatch|slow_release|supply_events OUT DOC"
     exit 2
 }
 lassign $argv case out doc
-if {$case ni {near_trip rate hot_mismatch slow_release}} {
+if {$case ni {near_trip rate hot_mismatch slow_release supply_events}} {
     puts stderr "unknown case $case"
     exit 2
 }
+set command [expr {$case eq "supply_events" ? "make supply-events" : "make review-runs"}]
 file mkdir $out
 if {[catch {
     set lines [$case $out]
-    write_block $doc [string map {_ -} $case] "make review-runs" $lines
+    write_block $doc [string map {_ -} $case] $command $lines
     puts [join $lines \n]
 } message]} {
     puts stderr "review_runs: $message"

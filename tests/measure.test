@@ -575,6 +575,147 @@ test top-1 {top reports output, PG during start-up and the release} -body {
         [format %.2f $found(pg_final_frac)] [format %.2f $found(release_ms)]
 } -result {0.3500 0.00 1.00 2.00}
 
+# ---- Supply events ------------------------------------------------------------
+
+# 40 ms at 1.2 V on a 0.1 ms grid. VREF rises to 0.35 V by 0.5 ms while PG
+# is low, and PG is high (0.9 of the supply) from 1 ms. Each change is a list of
+# first step, last step and the column values over that stretch; an empty
+# value leaves the column as it is.
+proc events_table {changes {header "time v(vdd) v(vref) v(pg) v(xdut.su_active)"}} {
+    set rows {}
+    for {set i 0} {$i <= 400} {incr i} {
+        set t [expr {$i * 1e-4}]
+        set supply 1.2
+        set vref [expr {min(0.35, 0.07 * $i)}]
+        set pg [expr {$i < 10 ? 0.0 : 0.9 * $supply}]
+        foreach change $changes {
+            lassign $change from to new_supply new_vref new_pg
+            if {$i < $from || $i > $to} { continue }
+            if {$new_supply ne ""} { set supply $new_supply }
+            if {$new_vref ne ""} { set vref $new_vref }
+            if {$new_pg ne ""} { set pg $new_pg }
+        }
+        set row [list $t $supply $vref $pg 0.0]
+        if {[llength $header] == 4} { set row [lrange $row 0 3] }
+        lappend rows [join $row]
+    }
+    write_table events.txt $header $rows
+}
+
+proc events_figures {} {
+    global scratch
+    set printed [report events $scratch]
+    set found {}
+    foreach name {vref_error_pg_high_mv pg_rises pg_final_frac} {
+        if {![regexp "$name = (\\S+)" $printed -> value]} { return $printed }
+        lappend found [format %.2f $value]
+    }
+    return $found
+}
+
+proc events_failure {} {
+    global scratch
+    set code [catch {exec [info nameofexecutable] [file join [file dirname [info script]] .. bench measure.tcl] events} message]
+    return [list $code $message]
+}
+
+test events-1 {VREF low while PG is high counts, the same stretch with PG low does not} -body {
+    # VREF 20 mV low from 10 to 12 ms, PG low from 9 to 13 ms in the second case
+    events_table {{100 120 {} 0.33 {}}}
+    set high [events_figures]
+    events_table {{100 120 {} 0.33 {}} {90 130 {} {} 0.0}}
+    list $high [events_figures]
+} -result {{20.00 1.00 0.90} {0.00 2.00 0.90}}
+
+test events-2 {the larger excursion wins in either order and either sign} -body {
+    set largest {}
+    foreach {first second} {0.358 0.338 0.338 0.358 0.362 0.342 0.342 0.362} {
+        events_table [list [list 100 110 {} $first {}] [list 200 210 {} $second {}]]
+        lappend largest [lindex [events_figures] 0]
+    }
+    set largest
+} -result {12.00 12.00 12.00 12.00}
+
+test events-3 {PG high under 0.3 V of supply is not judged, from 0.3 V it is} -body {
+    # the supply dips from 10 to 11 ms with VREF 150 mV low and PG at 0.9 of it
+    events_table {{100 110 0.2 0.2 0.18}}
+    set unpowered [events_figures]
+    events_table {{100 110 0.4 0.2 0.36}}
+    list $unpowered [events_figures]
+} -result {{0.00 2.00 0.90} {150.00 1.00 0.90}}
+
+test events-4 {VREF before the first PG rise is not judged, at the rise it is} -body {
+    # PG rises at 5 ms instead of 1 ms, VREF 10 mV low up to that sample
+    events_table {{10 49 {} 0.34 0.0} {50 50 {} 0.34 {}}}
+    events_figures
+} -result {10.00 1.00 0.90}
+
+test events-5 {a PG that never rises fails} -body {
+    events_table {{0 400 {} {} 0.0}}
+    events_failure
+} -result {1 {measure events: PG never rose}}
+
+test events-6 {VREF still moving at the end fails, a slower drift passes} -body {
+    # VREF drifts by 0.6 and then 0.4 mV per ms over the last 5 ms
+    set changes {}
+    for {set i 350} {$i <= 400} {incr i} {
+        lappend changes [list $i $i {} [expr {0.35 + 0.6e-3 * ($i - 350) / 10.0}] {}]
+    }
+    events_table $changes
+    set moving [events_failure]
+    set changes {}
+    for {set i 350} {$i <= 400} {incr i} {
+        lappend changes [list $i $i {} [expr {0.35 + 0.4e-3 * ($i - 350) / 10.0}] {}]
+    }
+    events_table $changes
+    list [lindex $moving 0] [string match "*VREF still moving*" [lindex $moving 1]] [lindex [events_figures] 1]
+} -result {1 1 1.00}
+
+test events-7 {a table without PG, a missing table and a garbled value fail} -body {
+    events_table {} "time v(vdd) v(vref) v(xdut.su_active)"
+    set no_pg [events_failure]
+    file delete [file join $scratch events.txt]
+    set missing [events_failure]
+    events_table {{200 200 {} nan {}}}
+    set garbled [events_failure]
+    list [lindex $no_pg 0] [string match "*no column v(pg)*" [lindex $no_pg 1]] \
+        [lindex $missing 0] [string match "*no table*" [lindex $missing 1]] \
+        [lindex $garbled 0] [string match "*holds 'nan'*" [lindex $garbled 1]]
+} -result {1 1 1 1 1 1}
+
+# ---- PG at a skewed corner ---------------------------------------------------
+
+# Supply ramped to 1.2 V by 10 us, then held; PG given as a share of VDD at
+# each later time, VREF at 0.05 V.
+proc pg_low_table {shares} {
+    set rows {{0 0 0 0} {5e-6 0.6 0.02 0.5}}
+    set t 1e-5
+    foreach share $shares {
+        lappend rows [list $t 1.2 0.05 [expr {$share * 1.2}]]
+        set t [expr {$t + 2e-3}]
+    }
+    write_table top.txt "time v(vdd) v(vref) v(pg)" $rows
+}
+
+test pg_low-1 {largest PG share after the ramp, in either order} -body {
+    pg_low_table {0.01 0.3 0.02 0.02}
+    set first [report pg_low $scratch]
+    pg_low_table {0.02 0.02 0.3 0.01}
+    list $first [report pg_low $scratch]
+} -result [list "pg_high_frac = 0.3\nvref_v = 0.05\n" "pg_high_frac = 0.3\nvref_v = 0.05\n"]
+
+test pg_low-2 {PG following VDD during the ramp is not counted} -body {
+    pg_low_table {0.01 0.01 0.01 0.01}
+    report pg_low $scratch
+} -result "pg_high_frac = 0.01\nvref_v = 0.05\n"
+
+test pg_low-3 {a missing table or PG column fails} -body {
+    file delete [file join $scratch top.txt]
+    set missing [report pg_low $scratch]
+    write_table top.txt "time v(vdd) v(vref)" {{0 0 0} {1e-5 1.2 0.05} {2e-5 1.2 0.05}}
+    list [string match "*no table*" $missing] [string match "*no column v(pg)*" [report pg_low $scratch]]
+} -result {1 1}
+
 # failures of these known-answer tests fail the build
 set failed $tcltest::numTests(Failed)
 cleanupTests
