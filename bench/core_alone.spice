@@ -19,7 +19,7 @@ Vcore     vdd       vdd_core  0
 * ---- DUT and loads -----------------------------------------------------------
 xcore     vdd_core  0         vrefc     vbp       kick      vref_core
 xbuffer   vdd       0         vrefc     vref      vbp       vref_buf
-xstartup  vdd       0         vbp       vrefc     vref      kick      su_active  vref_startup
+xstartup  vdd       0         vbp       vrefc     vref      vdd       vdd       kick      su_active 0         vref_startup
 xload     vref      0         cap_cmim  w=57.7u   l=57.7u   m=1
 xpg       vdd       su_active pg        vdd       0         pg_logic
 
@@ -28,7 +28,7 @@ xpg       vdd       su_active pg        vdd       0         pg_logic
 * found only by the transient fallback, or with the core carrying no current,
 * is refused by the measurement.
 .include running_startup.spice
-.nodeset v(xcore.leak)={vdd-0.29}      v(xcore.cell1)=0.07           v(xcore.cell2)=0.15
+.nodeset v(xcore.leak)={vdd-0.35}      v(xcore.cell1)=0.07           v(xcore.cell2)=0.15
 .nodeset v(xcore.cell3)=0.248
 
 * ---- Options -----------------------------------------------------------------

@@ -18,7 +18,7 @@ Rsupply   supply    vdd       10
 * transient, because the release is regenerative and a DC sweep stops at it.
 xcore     vdd       0         vrefc     vbp       kick      vref_core
 xbuffer   vdd       0         vrefc     vref      vbp       vref_buf
-xstartup  vdd       0         vbp       vrefc     vref_seen kick      su_active  vref_startup
+xstartup  vdd       0         vbp       vrefc     vref_seen vdd       vdd       kick      su_active 0         vref_startup
 Voffset   vref_seen vref      pwl(0 -60m 1m -60m {1m + ramp_ms * 1e-3} 30m)
 xload     vref      0         cap_cmim  w=57.7u   l=57.7u   m=1
 
@@ -28,12 +28,11 @@ xload     vref      0         cap_cmim  w=57.7u   l=57.7u   m=1
 .include running_blocks.spice
 .nodeset v(su_active)={vdd}
 .nodeset v(xstartup.run_b)=0       v(xstartup.run)={vdd}       v(xstartup.inject)=0
-.nodeset v(xstartup.fed_n)={vdd}   v(xstartup.fed_b)=0         v(xstartup.fed)={vdd}
 .nodeset v(xstartup.slew)=0        v(xstartup.set_n)={vdd}     v(xstartup.set_b)=0
 .nodeset v(xstartup.settled)={vdd} v(xstartup.far_flag)={vdd}  v(xstartup.close)=0
-.nodeset v(xstartup.active_raw)={vdd} v(xstartup.active_b)=0   v(xstartup.active_c)={vdd}
-.nodeset v(xstartup.active_d)=0
-.nodeset v(xstartup.ref_hys)={vdd} v(xstartup.feds1)={vdd-0.3}  v(xstartup.feds2)={vdd-0.6}
+.nodeset v(xstartup.active_raw)={vdd} v(xstartup.held)={vdd}    v(xstartup.held_b)=0
+.nodeset v(xstartup.timer)=0       v(xstartup.hold)={vdd-0.002} v(xstartup.drop)=0
+.nodeset v(xstartup.ref_hys)={vdd}
 .nodeset v(xstartup.tail)=0.75     v(xstartup.near)=0.02         v(xstartup.mirror)=0.15
 * The default reltol of 1e-3 is kept: 1e-4 took 3.5 times as long for the
 * same figures (F41).

@@ -15,19 +15,27 @@
 * ---- Start-up, released ------------------------------------------------------------
 .nodeset v(xdut.su_active)=0          v(pg)={vstart}
 .nodeset v(xdut.xstartup.run_b)=0     v(xdut.xstartup.run)={vstart}      v(xdut.xstartup.inject)=0
-.nodeset v(xdut.xstartup.fed_n)={vstart} v(xdut.xstartup.fed_b)=0        v(xdut.xstartup.fed)={vstart}
 .nodeset v(xdut.xstartup.slew)=0      v(xdut.xstartup.set_n)={vstart}    v(xdut.xstartup.set_b)=0
 .nodeset v(xdut.xstartup.settled)={vstart} v(xdut.xstartup.far_flag)=0   v(xdut.xstartup.close)={vstart}
-.nodeset v(xdut.xstartup.active_raw)=0 v(xdut.xstartup.active_b)={vstart} v(xdut.xstartup.active_c)=0
-.nodeset v(xdut.xstartup.active_d)={vstart}
-.nodeset v(xdut.xstartup.ref_hys)={vstart} v(xdut.xstartup.feds1)={vstart-0.3} v(xdut.xstartup.feds2)={vstart-0.6}
-.nodeset v(xdut.xstartup.tail)=0.75   v(xdut.xstartup.near)=0.5       v(xdut.xstartup.mirror)=0.15
-.nodeset v(xdut.xstartup.wide)=0.5    v(xdut.xstartup.trigp)={vstart}    v(xdut.xstartup.trign)=0
+.nodeset v(xdut.xstartup.active_raw)=0 v(xdut.xstartup.held)=0         v(xdut.xstartup.held_b)={vstart}
+.nodeset v(xdut.xstartup.timer)={vstart} v(xdut.xstartup.tim1)={vstart}  v(xdut.xstartup.tim2)={vstart}
+.nodeset v(xdut.xstartup.tim3)={vstart}  v(xdut.xstartup.hold)={vstart-0.002} v(xdut.xstartup.drop)=0
+.nodeset v(xdut.xstartup.ref_hys)={vstart}
+.nodeset v(xdut.xstartup.tail)=0.55   v(xdut.xstartup.near)=0.5       v(xdut.xstartup.mirror)=0.15
+.nodeset v(xdut.xstartup.wide)=0.5    v(xdut.xstartup.trigp)=0.2        v(xdut.xstartup.trign)=0
 
 * ---- Brown-out comparator, supply good ------------------------------------------
-.nodeset v(xdut.bod_ok)={vstart}         v(xdut.vdiv)={vstart*35/93}
+.nodeset v(xdut.bod_ok)={vstart}      v(xdut.vdiv)={vstart*35/90}
 .nodeset v(xdut.xcompare.tail)=0.75   v(xdut.xcompare.first)=0.05     v(xdut.xcompare.mirror)=0.15
 .nodeset v(xdut.xcompare.hold)=0.02
+
+* ---- Supply levels, both good ------------------------------------------------------
+.nodeset v(xdut.fed_ok)={vstart}      v(xdut.vfed)={vstart*39/90}
+.nodeset v(xdut.xfed.tail)=0.6        v(xdut.xfed.first)=0.05         v(xdut.xfed.mirror)=0.15
+.nodeset v(xdut.xfed.hold)=0.02
+.nodeset v(xdut.ref_ok)={vstart}      v(xdut.vlow)={vstart*20/90}
+.nodeset v(xdut.xlive.tail)=0.5       v(xdut.xlive.first)=0.05        v(xdut.xlive.mirror)=0.15
+.nodeset v(xdut.xlive.hold)=0.02
 
 * ---- Iterations ------------------------------------------------------------------
 * With the start-up's reset devices, the point at ss and 0 C needs more than

@@ -18,7 +18,7 @@ Vcore     vdd       vdd_core  0
 * SU_ACTIVE drives the A input of the power-good gate.
 xcore     vdd_core  0         vrefc     vbp       kick      vref_core
 xbuffer   vdd       0         vrefc     vref      vbp       vref_buf
-xstartup  vdd       0         vbp       vrefc     vref      kick      su_active  vref_startup
+xstartup  vdd       0         vbp       vrefc     vref      vdd       vdd       kick      su_active 0         vref_startup
 xload     vref      0         cap_cmim  w=57.7u   l=57.7u   m=1
 xpg       vdd       su_active pg        vdd       0         pg_logic
 

@@ -3,7 +3,12 @@
 # ------------------------------------------------------------------------------
 
 # Every coordinate below is in nm on the 5 nm grid. Spacings are the kit's
-# rules (Cnt, Gat, M1, M2, V1, V2) with a few tens of nm to spare.
+# rules (Cnt, Gat, M1, M2, V1, V2, NW) with a few tens of nm to spare.
+
+# The fingers are drawn here and not by the kit's generator (sg13_lv_nmos,
+# sg13_lv_pmos), which has no dummy gates on the shared end diffusion and
+# leaves each contact strip on its own Metal1, with no buses at fixed heights
+# for the column trunks to tap.
 
 namespace eval draw {
     variable rule
@@ -20,6 +25,7 @@ namespace eval draw {
         trunk_pitch   600
         tie           300
         well_margin   400
+        well_space   1850
         channel_edge 1000
         quiet_gap    1000
     }

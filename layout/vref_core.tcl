@@ -26,6 +26,8 @@ set devices {
 #    name     w   l   top    bottom
 set capacitors {
     {CFILTER  30  30  VREFC  VSS}
+    {CKICK    14  14  KICK   VDD}
+    {CBIAS    26  26  VBP    VDD}
 }
 
 set ports     {VDD VSS VREFC VBP KICK}
@@ -99,8 +101,8 @@ set leaker_rows [list [lrepeat [expr {$leaker_count / 2}] [unit_of $leaker_group
 
 # Bottom to top: leaker row (mirrored), channel, stack, channel, leaker row.
 # Risers on the far left join the two channels. The pside row sits beside
-# the upper leaker row, the nside row and the capacitors right of the stack.
-# All in nm.
+# the upper leaker row, the nside row and the capacitors right of the stack,
+# the capacitors in one row under the nside row in table order. All in nm.
 set nets {}
 foreach net [concat {*}[lmap entry $devices {lrange $entry 6 8}] \
                    {*}[lmap entry $capacitors {lrange $entry 3 4}]] {
@@ -123,10 +125,11 @@ proc size {outline} {
 lassign [size [draw::block pmos VDD $leaker_rows 0 0 1]] leaker_width leaker_height
 lassign [size [draw::block pmos VDD [side_row pside] 0 0 1]] pside_width pside_height
 lassign [size [draw::block nmos VSS [side_row nside] 0 0 1]] nside_width nside_height
-set right_width $nside_width
+set cap_width [expr {-$margin}]
 foreach entry $capacitors {
-    set right_width [expr {max($right_width, [nm [lindex $entry 1]] + 1200 + $cap_extra)}]
+    incr cap_width [expr {[nm [lindex $entry 1]] + 1200 + $cap_extra + $margin}]
 }
+set right_width [expr {max($nside_width, $cap_width)}]
 
 # The stack's column count gives the smallest floorplan.
 set best {}
@@ -200,13 +203,15 @@ dict for {group points} $sums {
 # Bottom plate on Metal5 through a via stack in its margin. The top plate
 # leaves on a TopMetal1 tab for an island of Metal5 beside the plate, where
 # TopVia1 and a via stack bring it down to Metal3. Both stacks lie right of
-# the nside row, so their trunks pass it.
+# the nside row, so their trunks pass it. Each capacitor is placed right of
+# the island of the one before.
 set cap_trunks {}
 set cap_top [expr {[dict get $nside y1] - 2 * $margin}]
+set cap_x $right_x
 foreach entry $capacitors {
     lassign $entry name width length top bottom
     set plate [expr {[nm $width] + 1200}]
-    set cap_x [expr {max($right_x, [dict get $nside x2] + $margin - $plate + 300)}]
+    set cap_x [expr {max($cap_x, [dict get $nside x2] + $margin + 300 - $plate)}]
     set cap_y [expr {$cap_top - [nm $length] - 1200}]
     box values [draw::grid $cap_x] [draw::grid $cap_y] [draw::grid $cap_x] [draw::grid $cap_y]
     magic::gencell sg13g2::cap_cmim $name w $width l $length
@@ -225,7 +230,7 @@ foreach entry $capacitors {
     draw::rect via5 [expr {$island - 310}] [expr {$yt - 310}] [expr {$island + 310}] [expr {$yt + 310}]
     draw::up_stack [expr {$island + 800}] $yt m3 m5
     lappend cap_trunks $top [expr {$island + 800}] $yt
-    set cap_top [expr {$y1 - 2 * $margin}]
+    set cap_x [expr {$island + 1200 + $margin}]
 }
 
 # ---- Channels -------------------------------------------------------------------

@@ -8,75 +8,78 @@
 # Place: pair (units interdigitated about one centre), wide (columns beside
 # the pair), mirror and slew (one column each, bottom row first, between
 # dummy rows), and the blocks of plain rows, each unit taking the first
-# later one that fits above it.
-#    group      type  w     l      ng units  drain       gate        source      place
+# later one that fits above it. Every device of a block shares its bulk,
+# which ties the block's ring and its dummies.
+#    group      type  w     l      ng units  drain       gate        source      bulk  place
 set devices {
-    {MPAIRV     pmos  2.0   2.0     1   5    MIRROR      VREF        TAIL        pair}
-    {MPAIRC     pmos  2.0   2.0     1   8    NEAR        VREFC       TAIL        pair}
-    {MWIDE      pmos  1.0   1.0     1   9    WIDE        VREFC       TAIL        wide}
-    {MTAIL1     pmos  1.0   2.0     1   1    TAIL1       VBP         VDD         bias}
-    {MLOAD1     pmos  1.0   2.0     1   1    LOAD1       VBP         VDD         bias}
-    {MTAIL2     pmos  1.0   2.0     1   1    TAIL2       VBP         TAIL1       bias}
-    {MLOAD2     pmos  1.0   2.0     1   1    LOAD2       VBP         LOAD1       bias}
-    {MTAIL3     pmos  1.0   2.0     1   1    TAIL3       VBP         TAIL2       bias}
-    {MLOAD3     pmos  1.0   2.0     1   1    LOAD3       VBP         LOAD2       bias}
-    {MTAIL4     pmos  1.0   2.0     1   1    TAIL        VBP         TAIL3       bias}
-    {MLOAD4     pmos  1.0   2.0     1   1    FAR_FLAG    VBP         LOAD3       bias}
-    {MWIDESW    pmos  0.5   0.13    1   1    NEAR        ACTIVE_RAW  WIDE        bias}
-    {MCLOSEP    pmos  0.5   0.13    1   1    CLOSE       FAR_FLAG    VDD         bias}
-    {MFARSET    pmos  0.15  0.13    1   1    FAR_FLAG    RUN         VDD         bias}
-    {MMIRROR2   nmos  0.5   50.0    1   1    NEAR        MIRROR      VSS         mirror}
-    {MMIRROR1   nmos  0.5   50.0    1   1    MIRROR      MIRROR      VSS         mirror}
-    {MGAIN      nmos  0.5   50.0    1   1    FAR_FLAG    NEAR        VSS         mirror}
-    {MSLEWD     nmos  0.15  40.0    1   1    SLEW        SLEW        VSS         slew}
-    {MSLEWM     nmos  0.15  40.0    1   1    SET_N       SLEW        VSS         slew}
-    {MREFHYS    pmos  0.5   0.13   16   1    REF_HYS     VDD         VDD         psettle}
-    {MREF       pmos  0.5   0.13   16   1    SET_N       VDD         VDD         psettle}
-    {MRUNUP     pmos  2.0   0.13    2   1    RUN_B       VDD         VDD         prun}
-    {MRUNP      pmos  0.5   0.13    1   1    RUN         RUN_B       VDD         prun}
-    {MINJP      pmos  0.5   0.13    1   1    INJECT      RUN         VDD         prun}
-    {MFEDD1     pmos  0.3   1.0     1   1    FEDS1       FEDS1       VDD         prun}
-    {MFEDD2     pmos  0.3   1.0     1   1    FEDS2       FEDS2       FEDS1       prun}
-    {MFEDP      pmos  0.3   1.0     1   1    FED_N       VREFC       FEDS2       prun}
-    {MFEDBP     pmos  0.5   0.13    1   1    FED_B       FED_N       VDD         prun}
-    {MFEDP2     pmos  0.5   0.13    1   1    FED         FED_B       VDD         prun}
-    {MREFSW     pmos  0.5   0.13    1   1    SET_N       SET_B       REF_HYS     psettle}
-    {MSETP      pmos  0.5   0.13    1   1    SET_B       SET_N       VDD         psettle}
-    {MSETP2     pmos  0.5   0.13    1   1    SETTLED     SET_B       VDD         psettle}
-    {MACTPA     pmos  0.5   0.13    1   1    ACTIVE_RAW  CLOSE       VDD         prelease}
-    {MACTPB     pmos  0.5   0.13    1   1    ACTIVE_RAW  RUN         VDD         prelease}
-    {MACTPC     pmos  0.5   0.13    1   1    ACTIVE_RAW  SETTLED     VDD         prelease}
-    {MACTPD     pmos  0.5   0.13    1   1    ACTIVE_RAW  FED         VDD         prelease}
-    {MTRIGP1    pmos  0.5   0.13    1   1    TRIGP       ACTIVE_RAW  VDD         prelease}
-    {MTRIGP2    pmos  0.5   0.13    1   1    ACTIVE_B    ACTIVE_RAW  TRIGP       prelease}
-    {MTRIGPF    pmos  0.3   0.13    1   1    TRIGP       ACTIVE_B    VSS         prelease}
-    {MSHARP2P   pmos  0.5   0.13    1   1    ACTIVE_C    ACTIVE_B    VDD         prelease}
-    {MSHARP3P   pmos  0.5   0.13    1   1    ACTIVE_D    ACTIVE_C    VDD         prelease}
-    {MSHARP4P   pmos  1.0   0.13    1   1    SU_ACTIVE   ACTIVE_D    VDD         prelease}
-    {MWIDEDUMP  nmos  0.5   0.13    1   1    WIDE        ACTIVE_RAW  VSS         ncomp}
-    {MCLOSEN    nmos  0.5   0.13    1   1    CLOSE       FAR_FLAG    VSS         ncomp}
-    {MNEARRST   nmos  0.15  0.13    1   1    NEAR        INJECT      MIRROR      ncomp}
-    {MMIRRST    nmos  0.15  0.13    1   1    MIRROR      INJECT      VSS         ncomp}
-    {MRUNDN     nmos  0.15  0.13    1   1    RUN_B       VREFC       VSS         nrun}
-    {MRUNN      nmos  0.5   0.13    1   1    RUN         RUN_B       VSS         nrun}
-    {MINJN      nmos  0.5   0.13    1   1    INJECT      RUN         VSS         nrun}
-    {MPULL      nmos  0.5   0.13    1   1    KICK        INJECT      VREFC       nrun}
-    {MFEDN      nmos  1.0   0.13    1   1    FED_N       VSS         VSS         nrun}
-    {MFEDBN     nmos  0.5   0.13    1   1    FED_B       FED_N       VSS         nrun}
-    {MFEDN2     nmos  0.5   0.13    1   1    FED         FED_B       VSS         nrun}
-    {MCLAMP     nmos  0.15  0.13    1   1    VSS         VSS         SLEW        nsettle}
-    {MSETN      nmos  0.5   0.13    1   1    SET_B       SET_N       VSS         nsettle}
-    {MSETN2     nmos  0.5   0.13    1   1    SETTLED     SET_B       VSS         nsettle}
-    {MACTNA     nmos  0.5   0.13    1   1    ACTIVE_RAW  CLOSE       ACTIVE_MID1 nrelease}
-    {MACTNB     nmos  0.5   0.13    1   1    ACTIVE_MID1 RUN         ACTIVE_MID2 nrelease}
-    {MACTNC     nmos  0.5   0.13    1   1    ACTIVE_MID2 SETTLED     ACTIVE_MID3 nrelease}
-    {MACTND     nmos  0.5   0.13    1   1    ACTIVE_MID3 FED         VSS         nrelease}
-    {MTRIGN1    nmos  0.5   0.13    1   1    TRIGN       ACTIVE_RAW  VSS         nrelease}
-    {MTRIGN2    nmos  0.5   0.13    1   1    ACTIVE_B    ACTIVE_RAW  TRIGN       nrelease}
-    {MTRIGNF    nmos  0.3   0.13    1   1    TRIGN       ACTIVE_B    VDD         nrelease}
-    {MSHARP2N   nmos  0.5   0.13    1   1    ACTIVE_C    ACTIVE_B    VSS         nrelease}
-    {MSHARP3N   nmos  0.5   0.13    1   1    ACTIVE_D    ACTIVE_C    VSS         nrelease}
-    {MSHARP4N   nmos  1.0   0.13    1   1    SU_ACTIVE   ACTIVE_D    VSS         nrelease}
+    {MPAIRV     pmos  2.0   2.0     1   5    MIRROR      VREF        TAIL        TAIL  pair}
+    {MPAIRC     pmos  2.0   2.0     1   8    NEAR        VREFC       TAIL        TAIL  pair}
+    {MWIDE      pmos  1.0   1.0     1   9    WIDE        VREFC       TAIL        TAIL  wide}
+    {MWIDESW    pmos  0.15  0.13    1   1    NEAR        HELD        WIDE        TAIL  wide}
+    {MTAIL1     pmos  1.0   2.0     1   1    TAIL1       VBP         VDD         VDD   bias}
+    {MLOAD1     pmos  1.0   2.0     1   1    LOAD1       VBP         VDD         VDD   bias}
+    {MTIM1      pmos  1.0   2.0     1   1    TIM1        VBP         VDD         VDD   bias}
+    {MTAIL2     pmos  1.0   2.0     1   1    TAIL2       VBP         TAIL1       VDD   bias}
+    {MLOAD2     pmos  1.0   2.0     1   1    LOAD2       VBP         LOAD1       VDD   bias}
+    {MTIM2      pmos  1.0   2.0     1   1    TIM2        VBP         TIM1        VDD   bias}
+    {MTAIL3     pmos  1.0   2.0     1   1    TAIL3       VBP         TAIL2       VDD   bias}
+    {MLOAD3     pmos  1.0   2.0     1   1    LOAD3       VBP         LOAD2       VDD   bias}
+    {MTIM3      pmos  1.0   2.0     1   1    TIM3        VBP         TIM2        VDD   bias}
+    {MTAIL4     pmos  1.0   2.0     1   1    TAIL        VBP         TAIL3       VDD   bias}
+    {MLOAD4     pmos  1.0   2.0     1   1    FAR_FLAG    VBP         LOAD3       VDD   bias}
+    {MTIM4      pmos  1.0   2.0     1   1    TIMER       VBP         TIM3        VDD   bias}
+    {MCLOSEP    pmos  0.15  0.13    1   1    CLOSE       FAR_FLAG    VDD         VDD   bias}
+    {MFARSET    pmos  0.15  0.13    1   1    FAR_FLAG    RUN         VDD         VDD   bias}
+    {MMIRROR2   nmos  0.5   50.0    1   1    NEAR        MIRROR      VSS         VSS   mirror}
+    {MMIRROR1   nmos  0.5   50.0    1   1    MIRROR      MIRROR      VSS         VSS   mirror}
+    {MGAIN      nmos  0.5   50.0    1   1    FAR_FLAG    NEAR        VSS         VSS   mirror}
+    {MDROPN     nmos  0.5   50.0    1   1    DROP        MIRROR      VSS         VSS   mirror}
+    {MSLEWD     nmos  0.15  40.0    1   1    SLEW        SLEW        VSS         VSS   slew}
+    {MSLEWM     nmos  0.15  40.0    1   1    SET_N       SLEW        VSS         VSS   slew}
+    {MREFHYS    pmos  0.5   0.13   16   1    REF_HYS     VDD         VDD         VDD   psettle}
+    {MREF       pmos  0.5   0.13   16   1    SET_N       VDD         VDD         VDD   psettle}
+    {MRUNUP     pmos  1.5   0.13    2   1    RUN_B       VDD         VDD         VDD   prun}
+    {MRUNP      pmos  0.15  0.13    1   1    RUN         RUN_B       VDD         VDD   prun}
+    {MINJP      pmos  0.15  0.13    1   1    INJECT      RUN         VDD         VDD   prun}
+    {MHOLDD     pmos  10.0  1.0     1   1    HOLD        HOLD        VDD         HOLD  hold}
+    {MDROP      pmos  0.15  2.0     1   1    DROP        VDD         HOLD        HOLD  hold}
+    {MREFSW     pmos  0.5   0.13    1   1    SET_N       SET_B       REF_HYS     VDD   psettle}
+    {MSETP      pmos  0.15  0.13    1   1    SET_B       SET_N       VDD         VDD   psettle}
+    {MSETP2     pmos  0.15  0.13    1   1    SETTLED     SET_B       VDD         VDD   psettle}
+    {MACTPA     pmos  0.15  0.13    1   1    ACTIVE_RAW  CLOSE       VDD         VDD   prelease}
+    {MACTPB     pmos  0.15  0.13    1   1    ACTIVE_RAW  RUN         VDD         VDD   prelease}
+    {MACTPC     pmos  0.15  0.13    1   1    ACTIVE_RAW  SETTLED     VDD         VDD   prelease}
+    {MACTPD     pmos  0.15  0.13    1   1    ACTIVE_RAW  FED_OK      VDD         VDD   prelease}
+    {MACTPE     pmos  0.15  0.13    1   1    ACTIVE_RAW  REF_OK      VDD         VDD   prelease}
+    {MTRIGP1    pmos  0.5   0.13    1   1    TRIGP       TIMER       VDD         VDD   prelease}
+    {MTRIGP2    pmos  0.5   0.13    1   1    HELD        TIMER       TRIGP       VDD   prelease}
+    {MTRIGPF    pmos  0.3   0.13    1   1    TRIGP       HELD        VSS         VDD   prelease}
+    {MSHARP2P   pmos  0.15  0.13    1   1    HELD_B      HELD        VDD         VDD   prelease}
+    {MSHARP4P   pmos  0.15  0.13    1   1    SU_ACTIVE   HELD_B      VDD         VDD   prelease}
+    {MWIDEDUMP  nmos  0.15  0.13    1   1    WIDE        HELD        VSS         VSS   ncomp}
+    {MCLOSEN    nmos  0.15  0.13    1   1    CLOSE       FAR_FLAG    VSS         VSS   ncomp}
+    {MNEARRST   nmos  0.15  0.13    1   1    NEAR        INJECT      MIRROR      VSS   ncomp}
+    {MMIRRST    nmos  0.15  0.13    1   1    MIRROR      INJECT      VSS         VSS   ncomp}
+    {MRUNDN     nmos  0.15  0.13    1   1    RUN_B       VREFC       VSS         VSS   nrun}
+    {MRUNN      nmos  0.15  0.13    1   1    RUN         RUN_B       VSS         VSS   nrun}
+    {MINJN      nmos  0.15  0.13    1   1    INJECT      RUN         VSS         VSS   nrun}
+    {MPULL      nmos  0.5   0.13    1   1    KICK        INJECT      VREFC       VSS   nrun}
+    {MPGCLAMP   nmos  1.0   0.13    1   1    PG          DROP        VSS         VSS   nhold}
+    {MDRST      nmos  0.5   0.13    1   1    TIMER       DROP        VSS         VSS   nhold}
+    {MCLAMP     nmos  0.15  0.13    1   1    VSS         VSS         SLEW        VSS   nsettle}
+    {MSETN      nmos  0.15  0.13    1   1    SET_B       SET_N       VSS         VSS   nsettle}
+    {MSETN2     nmos  0.15  0.13    1   1    SETTLED     SET_B       VSS         VSS   nsettle}
+    {MACTNA     nmos  0.15  0.13    1   1    ACTIVE_RAW  CLOSE       ACTIVE_MID1 VSS   nrelease}
+    {MACTNB     nmos  0.15  0.13    1   1    ACTIVE_MID1 RUN         ACTIVE_MID2 VSS   nrelease}
+    {MACTNC     nmos  0.15  0.13    1   1    ACTIVE_MID2 SETTLED     ACTIVE_MID3 VSS   nrelease}
+    {MACTND     nmos  0.15  0.13    1   1    ACTIVE_MID3 FED_OK      ACTIVE_MID4 VSS   nrelease}
+    {MACTNE     nmos  0.15  0.13    1   1    ACTIVE_MID4 REF_OK      VSS         VSS   nrelease}
+    {MTIMRST    nmos  0.15  0.13    1   1    TIMER       ACTIVE_RAW  VSS         VSS   nrelease}
+    {MTRIGN1    nmos  0.5   0.13    1   1    TRIGN       TIMER       VSS         VSS   nrelease}
+    {MTRIGN2    nmos  0.5   0.13    1   1    HELD        TIMER       TRIGN       VSS   nrelease}
+    {MTRIGNF    nmos  0.3   0.13    1   1    TRIGN       HELD        VDD         VSS   nrelease}
+    {MSHARP2N   nmos  0.15  0.13    1   1    HELD_B      HELD        VSS         VSS   nrelease}
+    {MSHARP4N   nmos  0.15  0.13    1   1    SU_ACTIVE   HELD_B      VSS         VSS   nrelease}
 }
 
 # MIM capacitors, width and length in um
@@ -84,9 +87,11 @@ set devices {
 set capacitors {
     {CSENSE   18  18  VREFC  SLEW}
     {CRUNUP    5   5  VDD    RUN_B}
+    {CTIMER   30  30  TIMER  VSS}
+    {CHOLD    10  10  HOLD   VSS}
 }
 
-set ports     {VDD VSS VBP VREFC VREF KICK SU_ACTIVE}
+set ports     {VDD VSS VBP VREFC VREF REF_OK FED_OK KICK SU_ACTIVE PG}
 set cell_name vref_startup
 
 # Rows of the pair array, and the longest dummy gate of a matched unit in um.
@@ -99,13 +104,16 @@ set matched       {pair wide mirror slew}
 # Floorplan, left to right: NMOS blocks and capacitors below the channel,
 # PMOS blocks and capacitors above it. Blocks of one function face each
 # other across the channel, so that the leakage-set nets stay short.
-set lower_row {mirror ncomp nrun nrelease nsettle slew}
-set upper_row {pair bias CRUNUP prun prelease psettle CSENSE}
+set lower_row {mirror ncomp nrun nhold CHOLD nrelease nsettle slew}
+set upper_row {pair bias CTIMER CRUNUP prun hold prelease psettle CSENSE}
+
+# Blocks that hold more places than their own
+set block_places {pair {pair wide}}
 
 # Nets set by leakage or carrying the reference get no strap beside them.
 # In the PMOS blocks the core's node also keeps its trunks spaced and its
 # gate buses clear of the supply ties.
-set quiet  {VREFC VREF VBP SLEW SET_N REF_HYS RUN_B FED_N FEDS1 FEDS2}
+set quiet  {VREFC VREF VBP SLEW SET_N REF_HYS RUN_B HOLD TIMER}
 set loud   {VDD}
 set spaced {VREFC}
 
@@ -136,7 +144,7 @@ proc unit_cell {type width length fingers dummy} {
 
 set groups {}
 foreach entry $devices {
-    lassign $entry group type width length fingers count drain gate source place
+    lassign $entry group type width length fingers count drain gate source bulk place
     if {$place in $matched} {
         set dummy [expr {min($length, $dummy_longest)}]
     } else {
@@ -144,7 +152,28 @@ foreach entry $devices {
     }
     set unit [dict merge [unit_cell $type $width $length $fingers $dummy] \
                   [dict create group $group s $source d $drain g $gate]]
-    dict set groups $group [dict create type $type count $count place $place unit $unit]
+    dict set groups $group [dict create type $type bulk $bulk count $count place $place unit $unit]
+}
+
+# Type and bulk of a block, which all its groups must share
+proc block_kind {name} {
+    global groups block_places
+    set places $name
+    if {[dict exists $block_places $name]} {
+        set places [dict get $block_places $name]
+    }
+    set members [concat {*}[lmap place $places {groups_at $place}]]
+    if {![llength $members]} {
+        error "block $name holds no device"
+    }
+    foreach key {type bulk} {
+        set values [lsort -unique [lmap group $members {dict get $groups $group $key}]]
+        if {[llength $values] != 1} {
+            error "block $name mixes the $key of its devices: $values"
+        }
+        lappend kind [lindex $values 0]
+    }
+    return $kind
 }
 
 # A unit of the same cell with every terminal on the bulk, which LVS drops
@@ -156,7 +185,7 @@ proc dummy_of {group bulk name} {
 
 # Pair array, bottom row first, then the wide units in columns on its right.
 # Empty slots of either take dummies.
-proc pair_rows {rows} {
+proc pair_rows {rows bulk} {
     global groups
     set names [lsort [groups_at pair]]
     set counts [lmap group $names {dict get $groups $group count}]
@@ -177,7 +206,7 @@ proc pair_rows {rows} {
         for {set c 0} {$c < $columns} {incr c} {
             set group [lindex $order [expr {$r * $columns + $c}]]
             if {$group eq ""} {
-                lappend row [dummy_of [lindex $names 0] VDD PAIR_DUMMY]
+                lappend row [dummy_of [lindex $names 0] $bulk PAIR_DUMMY]
             } else {
                 lappend row [unit_of $group]
             }
@@ -193,7 +222,7 @@ proc pair_rows {rows} {
             if {$k < $count} {
                 set unit [unit_of $group]
             } else {
-                set unit [dummy_of $group VDD DUMMY]
+                set unit [dummy_of $group $bulk DUMMY]
             }
             lset result $r [concat [lindex $result $r] [list $unit]]
         }
@@ -262,14 +291,11 @@ proc packed_rows {place bulk quiet} {
 set blocks {}
 foreach name [concat $lower_row $upper_row] {
     if {[lsearch -index 0 $capacitors $name] >= 0} continue
-    if {$name in $lower_row} {
-        lassign [list nmos VSS {}] type bulk block_quiet
-    } else {
-        lassign [list pmos VDD $spaced] type bulk block_quiet
-    }
+    lassign [block_kind $name] type bulk
+    set block_quiet [expr {$type eq "pmos" ? $spaced : {}}]
     set gap 0
     if {$name eq "pair"} {
-        set rows [pair_rows $pair_rows]
+        set rows [pair_rows $pair_rows $bulk]
     } elseif {$name in $matched} {
         set rows [column_rows $name $bulk]
     } else {
@@ -312,7 +338,7 @@ foreach entry $capacitors {
     set outline [draw::capacitor_outline $width $length $side]
     dict set blocks $name [dict create x1 0 y1 0 \
         x2 [dict get $outline width] y2 [dict get $outline height] \
-        side $side width $width length $length bulk "" \
+        side $side width $width length $length type "" bulk "" \
         trunks [list $top [lindex [dict get $outline top] 0] \
                      $bottom [lindex [dict get $outline bottom] 0]] \
         stacks [list $top [lindex [dict get $outline top] 1] \
@@ -337,11 +363,28 @@ proc is_capacitor {name} {
     return [expr {[lsearch -index 0 $capacitors $name] >= 0}]
 }
 
+# Wells of two neighbours on different nets keep the kit's well space.
+proc gap_between {left right} {
+    global blocks block_gap
+    set first [dict get $blocks $left]
+    set second [dict get $blocks $right]
+    if {[dict get $first type] eq "pmos" && [dict get $second type] eq "pmos"
+        && [dict get $first bulk] ne [dict get $second bulk]} {
+        return [expr {max($block_gap, $draw::rule(well_space) + 2 * $draw::rule(well_margin))}]
+    }
+    return $block_gap
+}
+
 foreach row [list $lower_row $upper_row] {
     set x 0
+    set previous ""
     foreach name $row {
+        if {$previous ne ""} {
+            incr x [gap_between $previous $name]
+        }
         dict set blocks $name x $x
-        set x [expr {$x + [width_of [dict get $blocks $name]] + $block_gap}]
+        incr x [width_of [dict get $blocks $name]]
+        set previous $name
     }
 }
 set lower_top 0

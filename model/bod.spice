@@ -16,14 +16,14 @@ Rreference ref_src  ref       10k
 
 * ---- Ladder and comparator ---------------------------------------------------
 @HYS@
-xladder   vdd       0         vdiv      hys       bod_ladder
+xladder   vdd       0         vdiv      vlow      vfed      hys       bod_ladder
 xcompare  vdd       0         vdiv      ref       bod_ok    vbp       bod_cmp
 xpg       pg        su_active bod_ok    vdd       0         sg13g2_nor2b_1
 
 * ---- Bias from the running core ----------------------------------------------
 xcore     vdd       0         vrefc     vbp       kick      vref_core
 xbuffer   vdd       0         vrefc     vref      vbp       vref_buf
-xstartup  vdd       0         vbp       vrefc     vref      kick      su_active  vref_startup
+xstartup  vdd       0         vbp       vrefc     vref      vdd       vdd       kick      su_active 0         vref_startup
 xload     vref      0         cap_cmim  w=57.7u   l=57.7u   m=1
 
 * ---- Operating point ---------------------------------------------------------

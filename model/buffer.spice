@@ -20,7 +20,7 @@ Rsource   stimulus  inp       7meg
 * ---- Buffer, and the core and start-up for its bias ---------------------------
 xbuffer   vdd_buf   0         inp       vref      vbp       vref_buf
 xcore     vdd       0         vrefc     vbp       kick      vref_core
-xstartup  vdd       0         vbp       vrefc     vref      kick      su_active  vref_startup
+xstartup  vdd       0         vbp       vrefc     vref      vdd       vdd       kick      su_active 0         vref_startup
 xload     vref      0         cap_cmim  w=57.7u   l=57.7u   m=1
 xpg       pg        su_active vdd       vdd       0         sg13g2_nor2b_1
 

@@ -279,13 +279,15 @@ test leaf-6 {every leaf instance of the top has as many nets as its symbol has p
     foreach cell $leaves {
         set count [expr {[llength [symbol_pins [file join $library $cell.sym]]] / 2}]
         set found [instances $top $cell]
-        if {[llength $found] != 1} {
-            lappend short "$cell placed [llength $found] times"
+        if {[llength $found] == 0} {
+            lappend short "$cell not placed"
             continue
         }
-        lassign [lindex $found 0] name nets
-        if {[llength $nets] != $count} {
-            lappend short "$name has [llength $nets] nets for $count pins"
+        foreach instance $found {
+            lassign $instance name nets
+            if {[llength $nets] != $count} {
+                lappend short "$name has [llength $nets] nets for $count pins"
+            }
         }
     }
     set short

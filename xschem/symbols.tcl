@@ -15,11 +15,11 @@ set cells {
     {vref_core    "leakage-biased 2T core, cascode branch, bias"
         {VDD inout VSS inout VREFC out VBP out KICK inout}}
     {vref_startup "start-up, release and re-arm of the core"
-        {VDD inout VSS inout VBP in VREFC in VREF in KICK out SU_ACTIVE out}}
+        {VDD inout VSS inout VBP in VREFC in VREF in REF_OK in FED_OK in KICK out SU_ACTIVE out PG inout}}
     {vref_buf     "unity-gain output buffer, PMOS input OTA"
         {VDD inout VSS inout INP in OUT out VBP in}}
-    {bod_ladder   "brown-out divider with hysteresis switch"
-        {VDD inout VSS inout VDIV out HYS in}}
+    {bod_ladder   "brown-out divider, supply taps, hysteresis switch"
+        {VDD inout VSS inout VDIV out VLOW out VFED out HYS in}}
     {bod_cmp      "brown-out comparator, PMOS input"
         {VDD inout VSS inout INP in INN in OUT out VBP in}}
     {hairline_vref "nanowatt voltage reference IP, top"

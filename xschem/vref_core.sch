@@ -89,4 +89,15 @@ C {lab_pin.sym} 100 170 0 0 {name=l50 lab=VREFC}
 C {lab_pin.sym} 100 230 0 0 {name=l51 lab=VSS}
 T {1.35 pF against the cascode's drain coupling to VDD,
 which sets PSRR at 100 Hz at ss} 160 180 0 0 0.2 0.2 {}
+T {Gates tied to the supply} 500 120 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 600 200 0 0 {name=CKICK model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 170 0 0 {name=l52 lab=KICK}
+C {lab_pin.sym} 600 230 0 0 {name=l53 lab=VDD}
+T {0.3 pF: the cascode gate follows a fast supply
+step as its source LEAK does; bottom plate on VDD} 660 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 320 0 0 {name=CBIAS model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 290 0 0 {name=l54 lab=VBP}
+C {lab_pin.sym} 600 350 0 0 {name=l55 lab=VDD}
+T {1 pF: every mirror gate follows the step, so
+the bias currents hold through it} 660 300 0 0 0.2 0.2 {}
 T {Junction areas are left to the kit wrappers, which compute as, ad, ps and pd from w and ng} -600 420 0 0 0.2 0.2 {}

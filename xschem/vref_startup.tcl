@@ -8,7 +8,7 @@
 # typed out from the table below. Edit the table, never the .sch.
 
 set title "vref_startup.sch : start-up, release and re-arm of the core"
-set ports {VDD iopin VSS iopin VBP ipin VREFC ipin VREF ipin KICK opin SU_ACTIVE opin}
+set ports {VDD iopin VSS iopin VBP ipin VREFC ipin VREF ipin REF_OK ipin FED_OK ipin KICK opin SU_ACTIVE opin PG iopin}
 
 # ---- Device table ----------------------------------------------------------------
 # group title, then rows of: name kind size nets comment
@@ -21,11 +21,11 @@ set groups {
         {MTAIL2  pmos {1u 2u 1 1}    {TAIL2 VBP TAIL1 VDD}      ""}
         {MTAIL3  pmos {1u 2u 1 1}    {TAIL3 VBP TAIL2 VDD}      ""}
         {MTAIL4  pmos {1u 2u 1 1}    {TAIL VBP TAIL3 VDD}       ""}
-        {MPAIRV  pmos {2u 2u 1 5}    {MIRROR VREF TAIL VDD}     "5 units on VREF against 8 on VREFC: releases 13 to 17 mV below VREFC"}
-        {MPAIRC  pmos {2u 2u 1 8}    {NEAR VREFC TAIL VDD}      "4 um2 units for 1.2 mV of offset sigma"}
-        {MWIDE   pmos {1u 1u 1 9}    {WIDE VREFC TAIL VDD}      "9 more units of the same W/L once released: re-arms near 40 mV, small gate on VREFC"}
-        {MWIDESW pmos {0.5u 0.13u 1 1} {NEAR ACTIVE_RAW WIDE VDD} "joins WIDE to NEAR when released"}
-        {MWIDEDUMP nmos {0.5u 0.13u 1 1} {WIDE ACTIVE_RAW VSS VSS} "WIDE to VSS while active, keeps the tail split"}
+        {MPAIRV  pmos {2u 2u 1 5}    {MIRROR VREF TAIL TAIL}    "5 units on VREF against 8 on VREFC: releases 13 to 17 mV below VREFC"}
+        {MPAIRC  pmos {2u 2u 1 8}    {NEAR VREFC TAIL TAIL}     "4 um2 units for 1.2 mV of offset sigma; well on TAIL, so a supply step reaches VREFC through no gate-to-well capacitance"}
+        {MWIDE   pmos {1u 1u 1 9}    {WIDE VREFC TAIL TAIL}      "9 more units of the same W/L once released: re-arms near 40 mV, small gate on VREFC"}
+        {MWIDESW pmos {0.15u 0.13u 1 1} {NEAR HELD WIDE TAIL}     "joins WIDE to NEAR once the timer has released"}
+        {MWIDEDUMP nmos {0.15u 0.13u 1 1} {WIDE HELD VSS VSS}      "WIDE to VSS while held, keeps the tail split"}
         {MMIRROR1 nmos {0.5u 50u 1 1} {MIRROR MIRROR VSS VSS}   "W/L 1/100: VGS above 4 UT at ff and 70 C"}
         {MMIRROR2 nmos {0.5u 50u 1 1} {NEAR MIRROR VSS VSS}     ""}
         {MLOAD1  pmos {1u 2u 1 1}    {LOAD1 VBP VDD VDD}        "second stage load, IU/4"}
@@ -33,31 +33,29 @@ set groups {
         {MLOAD3  pmos {1u 2u 1 1}    {LOAD3 VBP LOAD2 VDD}      ""}
         {MLOAD4  pmos {1u 2u 1 1}    {FAR_FLAG VBP LOAD3 VDD}   ""}
         {MGAIN   nmos {0.5u 50u 1 1} {FAR_FLAG NEAR VSS VSS}    "same size as the mirror"}
-        {MCLOSEP pmos {0.5u 0.13u 1 1} {CLOSE FAR_FLAG VDD VDD} ""}
-        {MCLOSEN nmos {0.5u 0.13u 1 1} {CLOSE FAR_FLAG VSS VSS} ""}
+        {MCLOSEP pmos {0.15u 0.13u 1 1} {CLOSE FAR_FLAG VDD VDD} ""}
+        {MCLOSEN nmos {0.15u 0.13u 1 1} {CLOSE FAR_FLAG VSS VSS} ""}
         {MFARSET pmos {0.15u 0.13u 1 1} {FAR_FLAG RUN VDD VDD}  "reads far until the core runs: starved pair cannot claim near"}
         {MNEARRST nmos {0.15u 0.13u 1 1} {NEAR INJECT MIRROR VSS} "NEAR to the mirror diode until RUN; no VDS once running, so its leakage cannot block release"}
         {MMIRRST nmos {0.15u 0.13u 1 1} {MIRROR INJECT VSS VSS} "mirror diode to VSS until RUN; its leakage can only widen the window"}
     }}
     {"Core running, and the kick" {
-        {MRUNUP  pmos {4u 0.13u 2 1} {RUN_B VDD VDD VDD}        "leaker pull-up, RUN near 0.1 V of VREFC"}
+        {MRUNUP  pmos {3u 0.13u 2 1} {RUN_B VDD VDD VDD}        "leaker pull-up, RUN at 0.125 to 0.141 V of VREFC"}
         {MRUNDN  nmos {0.15u 0.13u 1 1} {RUN_B VREFC VSS VSS}   ""}
         {CRUNUP  cmim {5u 5u}        {VDD RUN_B}                "RUN_B follows a fast ramp"}
-        {MRUNP   pmos {0.5u 0.13u 1 1} {RUN RUN_B VDD VDD}      ""}
-        {MRUNN   nmos {0.5u 0.13u 1 1} {RUN RUN_B VSS VSS}      ""}
-        {MINJP   pmos {0.5u 0.13u 1 1} {INJECT RUN VDD VDD}     ""}
-        {MINJN   nmos {0.5u 0.13u 1 1} {INJECT RUN VSS VSS}     ""}
+        {MRUNP   pmos {0.15u 0.13u 1 1} {RUN RUN_B VDD VDD}      ""}
+        {MRUNN   nmos {0.15u 0.13u 1 1} {RUN RUN_B VSS VSS}      ""}
+        {MINJP   pmos {0.15u 0.13u 1 1} {INJECT RUN VDD VDD}     ""}
+        {MINJN   nmos {0.15u 0.13u 1 1} {INJECT RUN VSS VSS}     ""}
         {MPULL   nmos {0.5u 0.13u 1 1} {KICK INJECT VREFC VSS}  "ties the cascode gate to VREFC until RUN"}
     }}
-    {"Supply headroom over the core" {
-        {MFEDD1  pmos {0.3u 1u 1 1}  {FEDS1 FEDS1 VDD VDD}      "two diodes: FED at VDD - VREFC of 0.27 to 0.43 V"}
-        {MFEDD2  pmos {0.3u 1u 1 1}  {FEDS2 FEDS2 FEDS1 VDD}    ""}
-        {MFEDP   pmos {0.3u 1u 1 1}  {FED_N VREFC FEDS2 VDD}    "sense, gate on VREFC"}
-        {MFEDN   nmos {1u 0.13u 1 1} {FED_N VSS VSS VSS}        "leaker pull-down, tracks the sense over corners"}
-        {MFEDBP  pmos {0.5u 0.13u 1 1} {FED_B FED_N VDD VDD}    ""}
-        {MFEDBN  nmos {0.5u 0.13u 1 1} {FED_B FED_N VSS VSS}    ""}
-        {MFEDP2  pmos {0.5u 0.13u 1 1} {FED FED_B VDD VDD}      ""}
-        {MFEDN2  nmos {0.5u 0.13u 1 1} {FED FED_B VSS VSS}      ""}
+    {"Supply drop clamp" {
+        {MHOLDD  pmos {10u 1u 1 1}    {HOLD HOLD VDD HOLD}       "wide: HOLD within 20 mV of VDD soon after a ramp; well on HOLD, so it keeps its charge when VDD falls"}
+        {CHOLD   cmim {10u 10u}      {HOLD VSS}                 "0.15 pF: holds the supply's last level"}
+        {MDROP   pmos {0.15u 2u 1 1} {DROP VDD HOLD HOLD}       "long: off for in-range steps (0.24 V), on when VDD falls a threshold below HOLD"}
+        {MDROPN  nmos {0.5u 50u 1 1} {DROP MIRROR VSS VSS}      "IU/8 from the comparator mirror: HOLD tracks falls under 1 V/ms at ss"}
+        {MPGCLAMP nmos {1u 0.13u 1 1} {PG DROP VSS VSS}         "PG to VSS, gate driven from HOLD however low VDD is"}
+        {MDRST   nmos {0.5u 0.13u 1 1} {TIMER DROP VSS VSS}     "restarts the release timer"}
     }}
     {"Core settled, VREFC no longer rising" {
         {CSENSE  cmim {18u 18u}      {VREFC SLEW}               "0.5 pF, about a third of VREFC's charging current"}
@@ -67,34 +65,42 @@ set groups {
         {MREF    pmos {8u 0.13u 16 1} {SET_N VDD VDD VDD}       "16 fingers of the core leaker's 0.5 um kind, 1/162 of it"}
         {MREFHYS pmos {8u 0.13u 16 1} {REF_HYS VDD VDD VDD}     "doubles the reference once settled: snap and hysteresis"}
         {MREFSW  pmos {0.5u 0.13u 1 1} {SET_N SET_B REF_HYS VDD} ""}
-        {MSETP   pmos {0.5u 0.13u 1 1} {SET_B SET_N VDD VDD}    ""}
-        {MSETN   nmos {0.5u 0.13u 1 1} {SET_B SET_N VSS VSS}    ""}
-        {MSETP2  pmos {0.5u 0.13u 1 1} {SETTLED SET_B VDD VDD}  ""}
-        {MSETN2  nmos {0.5u 0.13u 1 1} {SETTLED SET_B VSS VSS}  ""}
+        {MSETP   pmos {0.15u 0.13u 1 1} {SET_B SET_N VDD VDD}    ""}
+        {MSETN   nmos {0.15u 0.13u 1 1} {SET_B SET_N VSS VSS}    ""}
+        {MSETP2  pmos {0.15u 0.13u 1 1} {SETTLED SET_B VDD VDD}  ""}
+        {MSETN2  nmos {0.15u 0.13u 1 1} {SETTLED SET_B VSS VSS}  ""}
     }}
-    {"Release, NAND of four levels" {
-        {MACTPA  pmos {0.5u 0.13u 1 1} {ACTIVE_RAW CLOSE VDD VDD}   ""}
-        {MACTPB  pmos {0.5u 0.13u 1 1} {ACTIVE_RAW RUN VDD VDD}     ""}
-        {MACTPC  pmos {0.5u 0.13u 1 1} {ACTIVE_RAW SETTLED VDD VDD} ""}
-        {MACTPD  pmos {0.5u 0.13u 1 1} {ACTIVE_RAW FED VDD VDD}     ""}
-        {MACTNA  nmos {0.5u 0.13u 1 1} {ACTIVE_RAW CLOSE ACTIVE_MID1 VSS}   ""}
-        {MACTNB  nmos {0.5u 0.13u 1 1} {ACTIVE_MID1 RUN ACTIVE_MID2 VSS}    ""}
-        {MACTNC  nmos {0.5u 0.13u 1 1} {ACTIVE_MID2 SETTLED ACTIVE_MID3 VSS} ""}
-        {MACTND  nmos {0.5u 0.13u 1 1} {ACTIVE_MID3 FED VSS VSS}    ""}
+    {"Release, NAND of five levels" {
+        {MACTPA  pmos {0.15u 0.13u 1 1} {ACTIVE_RAW CLOSE VDD VDD}   "logic at 0.15 um: its off-state leakage sets the running current at ff, 70 C (a longer gate leaks more here)"}
+        {MACTPB  pmos {0.15u 0.13u 1 1} {ACTIVE_RAW RUN VDD VDD}     ""}
+        {MACTPC  pmos {0.15u 0.13u 1 1} {ACTIVE_RAW SETTLED VDD VDD} ""}
+        {MACTPD  pmos {0.15u 0.13u 1 1} {ACTIVE_RAW FED_OK VDD VDD}  ""}
+        {MACTPE  pmos {0.15u 0.13u 1 1} {ACTIVE_RAW REF_OK VDD VDD}  ""}
+        {MACTNA  nmos {0.15u 0.13u 1 1} {ACTIVE_RAW CLOSE ACTIVE_MID1 VSS}   ""}
+        {MACTNB  nmos {0.15u 0.13u 1 1} {ACTIVE_MID1 RUN ACTIVE_MID2 VSS}    ""}
+        {MACTNC  nmos {0.15u 0.13u 1 1} {ACTIVE_MID2 SETTLED ACTIVE_MID3 VSS} ""}
+        {MACTND  nmos {0.15u 0.13u 1 1} {ACTIVE_MID3 FED_OK ACTIVE_MID4 VSS} ""}
+        {MACTNE  nmos {0.15u 0.13u 1 1} {ACTIVE_MID4 REF_OK VSS VSS}  ""}
+    }}
+    {"Release timer" {
+        {MTIM1   pmos {1u 2u 1 1}    {TIM1 VBP VDD VDD}         "four units in series, IU/4"}
+        {MTIM2   pmos {1u 2u 1 1}    {TIM2 VBP TIM1 VDD}        ""}
+        {MTIM3   pmos {1u 2u 1 1}    {TIM3 VBP TIM2 VDD}        ""}
+        {MTIM4   pmos {1u 2u 1 1}    {TIMER VBP TIM3 VDD}       ""}
+        {CTIMER  cmim {30u 30u}      {TIMER VSS}                "1.35 pF: 2.4 ms at ss, 0 C, twice the core's recovery from a deep dip"}
+        {MTIMRST nmos {0.15u 0.13u 1 1} {TIMER ACTIVE_RAW VSS VSS} "any level failing restarts the timer"}
     }}
     {"Sharpener, Schmitt trigger first" {
-        {MTRIGP1 pmos {0.5u 0.13u 1 1} {TRIGP ACTIVE_RAW VDD VDD}      "one clean edge from a slow NAND output"}
-        {MTRIGP2 pmos {0.5u 0.13u 1 1} {ACTIVE_B ACTIVE_RAW TRIGP VDD} ""}
-        {MTRIGN2 nmos {0.5u 0.13u 1 1} {ACTIVE_B ACTIVE_RAW TRIGN VSS} ""}
-        {MTRIGN1 nmos {0.5u 0.13u 1 1} {TRIGN ACTIVE_RAW VSS VSS}      ""}
-        {MTRIGPF pmos {0.3u 0.13u 1 1} {TRIGP ACTIVE_B VSS VDD}        "feedback pair sets the hysteresis"}
-        {MTRIGNF nmos {0.3u 0.13u 1 1} {TRIGN ACTIVE_B VDD VSS}        ""}
-        {MSHARP2P pmos {0.5u 0.13u 1 1} {ACTIVE_C ACTIVE_B VDD VDD}    ""}
-        {MSHARP2N nmos {0.5u 0.13u 1 1} {ACTIVE_C ACTIVE_B VSS VSS}    ""}
-        {MSHARP3P pmos {0.5u 0.13u 1 1} {ACTIVE_D ACTIVE_C VDD VDD}    ""}
-        {MSHARP3N nmos {0.5u 0.13u 1 1} {ACTIVE_D ACTIVE_C VSS VSS}    ""}
-        {MSHARP4P pmos {1u 0.13u 1 1}   {SU_ACTIVE ACTIVE_D VDD VDD}   "drives the power-good gate"}
-        {MSHARP4N nmos {1u 0.13u 1 1}   {SU_ACTIVE ACTIVE_D VSS VSS}   ""}
+        {MTRIGP1 pmos {0.5u 0.13u 1 1} {TRIGP TIMER VDD VDD}       "one clean edge from the timer's ramp"}
+        {MTRIGP2 pmos {0.5u 0.13u 1 1} {HELD TIMER TRIGP VDD}      ""}
+        {MTRIGN2 nmos {0.5u 0.13u 1 1} {HELD TIMER TRIGN VSS}      ""}
+        {MTRIGN1 nmos {0.5u 0.13u 1 1} {TRIGN TIMER VSS VSS}       ""}
+        {MTRIGPF pmos {0.3u 0.13u 1 1} {TRIGP HELD VSS VDD}        "feedback pair sets the hysteresis"}
+        {MTRIGNF nmos {0.3u 0.13u 1 1} {TRIGN HELD VDD VSS}        ""}
+        {MSHARP2P pmos {0.15u 0.13u 1 1} {HELD_B HELD VDD VDD}      ""}
+        {MSHARP2N nmos {0.15u 0.13u 1 1} {HELD_B HELD VSS VSS}      ""}
+        {MSHARP4P pmos {0.15u 0.13u 1 1}   {SU_ACTIVE HELD_B VDD VDD} "drives the power-good gate"}
+        {MSHARP4N nmos {0.15u 0.13u 1 1}   {SU_ACTIVE HELD_B VSS VSS} ""}
     }}
 }
 

@@ -28,7 +28,7 @@ Bbias  vbp 0 i = {iu} * (1 - exp(-max(v(vbp), 0) / 25m))
 * ---------------------------------------------------------------------------
 * Detector and its load
 * ---------------------------------------------------------------------------
-Xladder  vdd 0 vdiv hys bod_ladder
+Xladder   vdd       0         vdiv      vlow      vfed      hys       bod_ladder
 Xcmp     vdd 0 vdiv vref bod_ok vbp bod_cmp
 Xload    pg_b bod_ok vdd 0 sg13g2_inv_1
 Xhys     hys  pg_b   vdd 0 sg13g2_inv_1
