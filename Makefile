@@ -89,6 +89,7 @@ review-runs: netlists layout-merged
 	tclsh bench/review_runs.tcl rate $(BUILD)/review/rate doc/design_review.rst
 	tclsh bench/review_runs.tcl hot_mismatch $(BUILD)/review/hot_mismatch doc/design_review.rst
 	tclsh bench/review_runs.tcl slow_release $(BUILD)/review/slow_release doc/design_review.rst
+	tclsh bench/review_runs.tcl skewed_pg $(BUILD)/review/skewed_pg doc/design_review.rst
 
 # ---- Generated schematic ------------------------------------------------------
 xschem/vref_startup.sch: xschem/vref_startup.tcl

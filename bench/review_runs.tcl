@@ -2,7 +2,7 @@
 # review_runs.tcl : design-review runs outside CI
 # ------------------------------------------------------------------------------
 #
-#   tclsh bench/review_runs.tcl near_trip|rate|hot_mismatch|slow_release|supply_events OUT DOC
+#   tclsh bench/review_runs.tcl near_trip|rate|hot_mismatch|slow_release|skewed_pg|supply_events OUT DOC
 #
 # Runs the benches of one review case through signoff sim into OUT, and
 # writes what they gave between ".. NAME-begin" and ".. NAME-end" of DOC
@@ -216,6 +216,26 @@ proc release_margin {run} {
     return [format "%.2f (%s)" $value [expr {$value >= 0 ? "met" : "MISSED"}]]
 }
 
+# ---- Reference out of range ----------------------------------------------------
+
+# PG at the skewed crossings, where the core leaves 0.30 to 0.42 V: the
+# crossing row pg_low_skewed, PG's largest share of VDD once the supply is up.
+proc skewed_pg {out} {
+    set lines {}
+    lappend lines "Corner         VREF (V)  PG's largest share of VDD  Result"
+    foreach corner {sf_1p20V_27C fs_1p20V_27C} {
+        set run [file join $out pg_low_$corner]
+        sim_in crossings/crossings.toml $run pg_low --corner $corner --samples 0
+        set found [figures $run pg_low]
+        set key [lsearch -inline -glob [dict keys $found] "${corner}*"]
+        if {$key eq ""} { error "no pg_low run at $corner under $run" }
+        set share [first $found $key pg_high_frac]
+        lappend lines [format "%-14s %-9.4f %-26.3g %s" $corner [first $found $key vref_v] $share \
+            [expr {$share <= 0.1 ? "met" : "MISSED"}]]
+    }
+    return $lines
+}
+
 # ---- Supply events ------------------------------------------------------------
 
 # Bench events at every corner: 24 events each, the output's largest distance
@@ -333,11 +353,11 @@ proc write_block {doc name command lines} {
 if {![info exists argv0] || [file tail $argv0] ne "review_runs.tcl"} { return }
 
 if {[llength $argv] != 3} {
-    puts stderr "usage: tclsh bench/review_runs.tcl near_trip|rate|hot_mismatch|slow_release|supply_events OUT DOC"
+    puts stderr "usage: tclsh bench/review_runs.tcl near_trip|rate|hot_mismatch|slow_release|skewed_pg|supply_events OUT DOC"
     exit 2
 }
 lassign $argv case out doc
-if {$case ni {near_trip rate hot_mismatch slow_release supply_events}} {
+if {$case ni {near_trip rate hot_mismatch slow_release skewed_pg supply_events}} {
     puts stderr "unknown case $case"
     exit 2
 }
