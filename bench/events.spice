@@ -42,12 +42,12 @@ hairline-vref events: supply dips and switch-offs from a settled supply
 .param    rise    = {kind == 5 ? 10u : 1u}
 
 * ---- Timing ------------------------------------------------------------------
-* The start-up releases by about 1 ms at tt and ff and by 7.4 ms at ss, 0 C,
-* where a restart after a switch-off also takes longest, so ss gets the
+* The drawn start-up releases by about 1 ms at tt and ff and by 24 ms at ss,
+* 0 C, where the core also recovers slowest after a deep dip, so ss gets the
 * longer settle before the event and the longer run after it.
 .param    ramp    = 10u
-.param    settle  = {abs(vdd - 1.08) < 1m ? 12m : 5m}
-.param    after   = {abs(vdd - 1.08) < 1m ? 15m : 8m}
+.param    settle  = {abs(vdd - 1.08) < 1m ? 30m : 5m}
+.param    after   = {abs(vdd - 1.08) < 1m ? 25m : 8m}
 .param    t_off   = {ramp + settle}
 .param    t_low   = {t_off + fall}
 .param    t_held  = {t_low + hold}
