@@ -67,6 +67,7 @@ set devices {
     {MPGCLAMP   nmos  1.0   0.13    1   1    PG          DROP        VSS         VSS   nhold}
     {MDRST      nmos  0.5   0.13    1   1    TIMER       DROP        VSS         VSS   nhold}
     {MCLAMP     nmos  0.15  0.13    1   1    VSS         VSS         SLEW        VSS   nsettle}
+    {MFALL      nmos  0.6   0.13    1   1    SET_N       VSS         SLEW        VSS   nsettle}
     {MSETN      nmos  0.15  0.13    1   1    SET_B       SET_N       VSS         VSS   nsettle}
     {MSETN2     nmos  0.15  0.13    1   1    SETTLED     SET_B       VSS         VSS   nsettle}
     {MACTNA     nmos  0.15  0.13    1   1    ACTIVE_RAW  CLOSE       ACTIVE_MID1 VSS   nrelease}

@@ -235,179 +235,185 @@ C {lab_pin.sym} 1580 -170 0 0 {name=l148 lab=VSS}
 C {lab_pin.sym} 1620 -140 0 0 {name=l149 lab=SLEW}
 C {lab_pin.sym} 1620 -170 0 0 {name=l150 lab=VSS}
 T {holds SLEW near VSS while VREFC falls} 1660 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -40 0 0 {name=MREF l=0.13u w=8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 -70 0 0 {name=l151 lab=VDD}
-C {lab_pin.sym} 1580 -40 0 0 {name=l152 lab=VDD}
-C {lab_pin.sym} 1620 -10 0 0 {name=l153 lab=SET_N}
-C {lab_pin.sym} 1620 -40 0 0 {name=l154 lab=VDD}
-T {16 fingers of the core leaker's 0.5 um kind, 1/162 of it} 1660 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 90 0 0 {name=MREFHYS l=0.13u w=8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -40 0 0 {name=MFALL l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -70 0 0 {name=l151 lab=SET_N}
+C {lab_pin.sym} 1580 -40 0 0 {name=l152 lab=VSS}
+C {lab_pin.sym} 1620 -10 0 0 {name=l153 lab=SLEW}
+C {lab_pin.sym} 1620 -40 0 0 {name=l154 lab=VSS}
+T {four times MCLAMP: a falling VREFC also pulls SET_N low, so an overshoot after a dip holds the release} 1660 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 90 0 0 {name=MREF l=0.13u w=8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 60 0 0 {name=l155 lab=VDD}
 C {lab_pin.sym} 1580 90 0 0 {name=l156 lab=VDD}
-C {lab_pin.sym} 1620 120 0 0 {name=l157 lab=REF_HYS}
+C {lab_pin.sym} 1620 120 0 0 {name=l157 lab=SET_N}
 C {lab_pin.sym} 1620 90 0 0 {name=l158 lab=VDD}
-T {doubles the reference once settled: snap and hysteresis} 1660 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 220 0 0 {name=MREFSW l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 190 0 0 {name=l159 lab=REF_HYS}
-C {lab_pin.sym} 1580 220 0 0 {name=l160 lab=SET_B}
-C {lab_pin.sym} 1620 250 0 0 {name=l161 lab=SET_N}
+T {16 fingers of the core leaker's 0.5 um kind, 1/162 of it} 1660 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 220 0 0 {name=MREFHYS l=0.13u w=8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 190 0 0 {name=l159 lab=VDD}
+C {lab_pin.sym} 1580 220 0 0 {name=l160 lab=VDD}
+C {lab_pin.sym} 1620 250 0 0 {name=l161 lab=REF_HYS}
 C {lab_pin.sym} 1620 220 0 0 {name=l162 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 350 0 0 {name=MSETP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 320 0 0 {name=l163 lab=VDD}
-C {lab_pin.sym} 1580 350 0 0 {name=l164 lab=SET_N}
-C {lab_pin.sym} 1620 380 0 0 {name=l165 lab=SET_B}
+T {doubles the reference once settled: snap and hysteresis} 1660 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 350 0 0 {name=MREFSW l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 320 0 0 {name=l163 lab=REF_HYS}
+C {lab_pin.sym} 1580 350 0 0 {name=l164 lab=SET_B}
+C {lab_pin.sym} 1620 380 0 0 {name=l165 lab=SET_N}
 C {lab_pin.sym} 1620 350 0 0 {name=l166 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 480 0 0 {name=MSETN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 450 0 0 {name=l167 lab=SET_B}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 480 0 0 {name=MSETP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 450 0 0 {name=l167 lab=VDD}
 C {lab_pin.sym} 1580 480 0 0 {name=l168 lab=SET_N}
-C {lab_pin.sym} 1620 510 0 0 {name=l169 lab=VSS}
-C {lab_pin.sym} 1620 480 0 0 {name=l170 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 610 0 0 {name=MSETP2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 580 0 0 {name=l171 lab=VDD}
-C {lab_pin.sym} 1580 610 0 0 {name=l172 lab=SET_B}
-C {lab_pin.sym} 1620 640 0 0 {name=l173 lab=SETTLED}
-C {lab_pin.sym} 1620 610 0 0 {name=l174 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 740 0 0 {name=MSETN2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 710 0 0 {name=l175 lab=SETTLED}
+C {lab_pin.sym} 1620 510 0 0 {name=l169 lab=SET_B}
+C {lab_pin.sym} 1620 480 0 0 {name=l170 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 610 0 0 {name=MSETN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 580 0 0 {name=l171 lab=SET_B}
+C {lab_pin.sym} 1580 610 0 0 {name=l172 lab=SET_N}
+C {lab_pin.sym} 1620 640 0 0 {name=l173 lab=VSS}
+C {lab_pin.sym} 1620 610 0 0 {name=l174 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 740 0 0 {name=MSETP2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 710 0 0 {name=l175 lab=VDD}
 C {lab_pin.sym} 1580 740 0 0 {name=l176 lab=SET_B}
-C {lab_pin.sym} 1620 770 0 0 {name=l177 lab=VSS}
-C {lab_pin.sym} 1620 740 0 0 {name=l178 lab=VSS}
+C {lab_pin.sym} 1620 770 0 0 {name=l177 lab=SETTLED}
+C {lab_pin.sym} 1620 740 0 0 {name=l178 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 870 0 0 {name=MSETN2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 840 0 0 {name=l179 lab=SETTLED}
+C {lab_pin.sym} 1580 870 0 0 {name=l180 lab=SET_B}
+C {lab_pin.sym} 1620 900 0 0 {name=l181 lab=VSS}
+C {lab_pin.sym} 1620 870 0 0 {name=l182 lab=VSS}
 T {Release, NAND of five levels} 2200 -640 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -560 0 0 {name=MACTPA l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2320 -590 0 0 {name=l179 lab=VDD}
-C {lab_pin.sym} 2280 -560 0 0 {name=l180 lab=CLOSE}
-C {lab_pin.sym} 2320 -530 0 0 {name=l181 lab=ACTIVE_RAW}
-C {lab_pin.sym} 2320 -560 0 0 {name=l182 lab=VDD}
+C {lab_pin.sym} 2320 -590 0 0 {name=l183 lab=VDD}
+C {lab_pin.sym} 2280 -560 0 0 {name=l184 lab=CLOSE}
+C {lab_pin.sym} 2320 -530 0 0 {name=l185 lab=ACTIVE_RAW}
+C {lab_pin.sym} 2320 -560 0 0 {name=l186 lab=VDD}
 T {logic at 0.15 um: its off-state leakage sets the running current at ff, 70 C (a longer gate leaks more here)} 2360 -570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -430 0 0 {name=MACTPB l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2320 -460 0 0 {name=l183 lab=VDD}
-C {lab_pin.sym} 2280 -430 0 0 {name=l184 lab=RUN}
-C {lab_pin.sym} 2320 -400 0 0 {name=l185 lab=ACTIVE_RAW}
-C {lab_pin.sym} 2320 -430 0 0 {name=l186 lab=VDD}
+C {lab_pin.sym} 2320 -460 0 0 {name=l187 lab=VDD}
+C {lab_pin.sym} 2280 -430 0 0 {name=l188 lab=RUN}
+C {lab_pin.sym} 2320 -400 0 0 {name=l189 lab=ACTIVE_RAW}
+C {lab_pin.sym} 2320 -430 0 0 {name=l190 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -300 0 0 {name=MACTPC l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2320 -330 0 0 {name=l187 lab=VDD}
-C {lab_pin.sym} 2280 -300 0 0 {name=l188 lab=SETTLED}
-C {lab_pin.sym} 2320 -270 0 0 {name=l189 lab=ACTIVE_RAW}
-C {lab_pin.sym} 2320 -300 0 0 {name=l190 lab=VDD}
+C {lab_pin.sym} 2320 -330 0 0 {name=l191 lab=VDD}
+C {lab_pin.sym} 2280 -300 0 0 {name=l192 lab=SETTLED}
+C {lab_pin.sym} 2320 -270 0 0 {name=l193 lab=ACTIVE_RAW}
+C {lab_pin.sym} 2320 -300 0 0 {name=l194 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -170 0 0 {name=MACTPD l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2320 -200 0 0 {name=l191 lab=VDD}
-C {lab_pin.sym} 2280 -170 0 0 {name=l192 lab=FED_OK}
-C {lab_pin.sym} 2320 -140 0 0 {name=l193 lab=ACTIVE_RAW}
-C {lab_pin.sym} 2320 -170 0 0 {name=l194 lab=VDD}
+C {lab_pin.sym} 2320 -200 0 0 {name=l195 lab=VDD}
+C {lab_pin.sym} 2280 -170 0 0 {name=l196 lab=FED_OK}
+C {lab_pin.sym} 2320 -140 0 0 {name=l197 lab=ACTIVE_RAW}
+C {lab_pin.sym} 2320 -170 0 0 {name=l198 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -40 0 0 {name=MACTPE l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2320 -70 0 0 {name=l195 lab=VDD}
-C {lab_pin.sym} 2280 -40 0 0 {name=l196 lab=REF_OK}
-C {lab_pin.sym} 2320 -10 0 0 {name=l197 lab=ACTIVE_RAW}
-C {lab_pin.sym} 2320 -40 0 0 {name=l198 lab=VDD}
+C {lab_pin.sym} 2320 -70 0 0 {name=l199 lab=VDD}
+C {lab_pin.sym} 2280 -40 0 0 {name=l200 lab=REF_OK}
+C {lab_pin.sym} 2320 -10 0 0 {name=l201 lab=ACTIVE_RAW}
+C {lab_pin.sym} 2320 -40 0 0 {name=l202 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 90 0 0 {name=MACTNA l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 60 0 0 {name=l199 lab=ACTIVE_RAW}
-C {lab_pin.sym} 2280 90 0 0 {name=l200 lab=CLOSE}
-C {lab_pin.sym} 2320 120 0 0 {name=l201 lab=ACTIVE_MID1}
-C {lab_pin.sym} 2320 90 0 0 {name=l202 lab=VSS}
+C {lab_pin.sym} 2320 60 0 0 {name=l203 lab=ACTIVE_RAW}
+C {lab_pin.sym} 2280 90 0 0 {name=l204 lab=CLOSE}
+C {lab_pin.sym} 2320 120 0 0 {name=l205 lab=ACTIVE_MID1}
+C {lab_pin.sym} 2320 90 0 0 {name=l206 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 220 0 0 {name=MACTNB l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 190 0 0 {name=l203 lab=ACTIVE_MID1}
-C {lab_pin.sym} 2280 220 0 0 {name=l204 lab=RUN}
-C {lab_pin.sym} 2320 250 0 0 {name=l205 lab=ACTIVE_MID2}
-C {lab_pin.sym} 2320 220 0 0 {name=l206 lab=VSS}
+C {lab_pin.sym} 2320 190 0 0 {name=l207 lab=ACTIVE_MID1}
+C {lab_pin.sym} 2280 220 0 0 {name=l208 lab=RUN}
+C {lab_pin.sym} 2320 250 0 0 {name=l209 lab=ACTIVE_MID2}
+C {lab_pin.sym} 2320 220 0 0 {name=l210 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 350 0 0 {name=MACTNC l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 320 0 0 {name=l207 lab=ACTIVE_MID2}
-C {lab_pin.sym} 2280 350 0 0 {name=l208 lab=SETTLED}
-C {lab_pin.sym} 2320 380 0 0 {name=l209 lab=ACTIVE_MID3}
-C {lab_pin.sym} 2320 350 0 0 {name=l210 lab=VSS}
+C {lab_pin.sym} 2320 320 0 0 {name=l211 lab=ACTIVE_MID2}
+C {lab_pin.sym} 2280 350 0 0 {name=l212 lab=SETTLED}
+C {lab_pin.sym} 2320 380 0 0 {name=l213 lab=ACTIVE_MID3}
+C {lab_pin.sym} 2320 350 0 0 {name=l214 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 480 0 0 {name=MACTND l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 450 0 0 {name=l211 lab=ACTIVE_MID3}
-C {lab_pin.sym} 2280 480 0 0 {name=l212 lab=FED_OK}
-C {lab_pin.sym} 2320 510 0 0 {name=l213 lab=ACTIVE_MID4}
-C {lab_pin.sym} 2320 480 0 0 {name=l214 lab=VSS}
+C {lab_pin.sym} 2320 450 0 0 {name=l215 lab=ACTIVE_MID3}
+C {lab_pin.sym} 2280 480 0 0 {name=l216 lab=FED_OK}
+C {lab_pin.sym} 2320 510 0 0 {name=l217 lab=ACTIVE_MID4}
+C {lab_pin.sym} 2320 480 0 0 {name=l218 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 610 0 0 {name=MACTNE l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 580 0 0 {name=l215 lab=ACTIVE_MID4}
-C {lab_pin.sym} 2280 610 0 0 {name=l216 lab=REF_OK}
-C {lab_pin.sym} 2320 640 0 0 {name=l217 lab=VSS}
-C {lab_pin.sym} 2320 610 0 0 {name=l218 lab=VSS}
+C {lab_pin.sym} 2320 580 0 0 {name=l219 lab=ACTIVE_MID4}
+C {lab_pin.sym} 2280 610 0 0 {name=l220 lab=REF_OK}
+C {lab_pin.sym} 2320 640 0 0 {name=l221 lab=VSS}
+C {lab_pin.sym} 2320 610 0 0 {name=l222 lab=VSS}
 T {Release timer} 2900 -640 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -560 0 0 {name=MTIM1 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 -590 0 0 {name=l219 lab=VDD}
-C {lab_pin.sym} 2980 -560 0 0 {name=l220 lab=VBP}
-C {lab_pin.sym} 3020 -530 0 0 {name=l221 lab=TIM1}
-C {lab_pin.sym} 3020 -560 0 0 {name=l222 lab=VDD}
+C {lab_pin.sym} 3020 -590 0 0 {name=l223 lab=VDD}
+C {lab_pin.sym} 2980 -560 0 0 {name=l224 lab=VBP}
+C {lab_pin.sym} 3020 -530 0 0 {name=l225 lab=TIM1}
+C {lab_pin.sym} 3020 -560 0 0 {name=l226 lab=VDD}
 T {four units in series, IU/4} 3060 -570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -430 0 0 {name=MTIM2 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 -460 0 0 {name=l223 lab=TIM1}
-C {lab_pin.sym} 2980 -430 0 0 {name=l224 lab=VBP}
-C {lab_pin.sym} 3020 -400 0 0 {name=l225 lab=TIM2}
-C {lab_pin.sym} 3020 -430 0 0 {name=l226 lab=VDD}
+C {lab_pin.sym} 3020 -460 0 0 {name=l227 lab=TIM1}
+C {lab_pin.sym} 2980 -430 0 0 {name=l228 lab=VBP}
+C {lab_pin.sym} 3020 -400 0 0 {name=l229 lab=TIM2}
+C {lab_pin.sym} 3020 -430 0 0 {name=l230 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -300 0 0 {name=MTIM3 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 -330 0 0 {name=l227 lab=TIM2}
-C {lab_pin.sym} 2980 -300 0 0 {name=l228 lab=VBP}
-C {lab_pin.sym} 3020 -270 0 0 {name=l229 lab=TIM3}
-C {lab_pin.sym} 3020 -300 0 0 {name=l230 lab=VDD}
+C {lab_pin.sym} 3020 -330 0 0 {name=l231 lab=TIM2}
+C {lab_pin.sym} 2980 -300 0 0 {name=l232 lab=VBP}
+C {lab_pin.sym} 3020 -270 0 0 {name=l233 lab=TIM3}
+C {lab_pin.sym} 3020 -300 0 0 {name=l234 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -170 0 0 {name=MTIM4 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 -200 0 0 {name=l231 lab=TIM3}
-C {lab_pin.sym} 2980 -170 0 0 {name=l232 lab=VBP}
-C {lab_pin.sym} 3020 -140 0 0 {name=l233 lab=TIMER}
-C {lab_pin.sym} 3020 -170 0 0 {name=l234 lab=VDD}
+C {lab_pin.sym} 3020 -200 0 0 {name=l235 lab=TIM3}
+C {lab_pin.sym} 2980 -170 0 0 {name=l236 lab=VBP}
+C {lab_pin.sym} 3020 -140 0 0 {name=l237 lab=TIMER}
+C {lab_pin.sym} 3020 -170 0 0 {name=l238 lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 3000 -40 0 0 {name=CTIMER model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
-C {lab_pin.sym} 3000 -70 0 0 {name=l235 lab=TIMER}
-C {lab_pin.sym} 3000 -10 0 0 {name=l236 lab=VSS}
+C {lab_pin.sym} 3000 -70 0 0 {name=l239 lab=TIMER}
+C {lab_pin.sym} 3000 -10 0 0 {name=l240 lab=VSS}
 T {1.35 pF: 2.4 ms at ss, 0 C, twice the core's recovery from a deep dip} 3060 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 90 0 0 {name=MTIMRST l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 60 0 0 {name=l237 lab=TIMER}
-C {lab_pin.sym} 2980 90 0 0 {name=l238 lab=ACTIVE_RAW}
-C {lab_pin.sym} 3020 120 0 0 {name=l239 lab=VSS}
-C {lab_pin.sym} 3020 90 0 0 {name=l240 lab=VSS}
+C {lab_pin.sym} 3020 60 0 0 {name=l241 lab=TIMER}
+C {lab_pin.sym} 2980 90 0 0 {name=l242 lab=ACTIVE_RAW}
+C {lab_pin.sym} 3020 120 0 0 {name=l243 lab=VSS}
+C {lab_pin.sym} 3020 90 0 0 {name=l244 lab=VSS}
 T {any level failing restarts the timer} 3060 80 0 0 0.2 0.2 {}
 T {Sharpener, Schmitt trigger first} 3600 -640 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -560 0 0 {name=MTRIGP1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3720 -590 0 0 {name=l241 lab=VDD}
-C {lab_pin.sym} 3680 -560 0 0 {name=l242 lab=TIMER}
-C {lab_pin.sym} 3720 -530 0 0 {name=l243 lab=TRIGP}
-C {lab_pin.sym} 3720 -560 0 0 {name=l244 lab=VDD}
+C {lab_pin.sym} 3720 -590 0 0 {name=l245 lab=VDD}
+C {lab_pin.sym} 3680 -560 0 0 {name=l246 lab=TIMER}
+C {lab_pin.sym} 3720 -530 0 0 {name=l247 lab=TRIGP}
+C {lab_pin.sym} 3720 -560 0 0 {name=l248 lab=VDD}
 T {one clean edge from the timer's ramp} 3760 -570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -430 0 0 {name=MTRIGP2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3720 -460 0 0 {name=l245 lab=TRIGP}
-C {lab_pin.sym} 3680 -430 0 0 {name=l246 lab=TIMER}
-C {lab_pin.sym} 3720 -400 0 0 {name=l247 lab=HELD}
-C {lab_pin.sym} 3720 -430 0 0 {name=l248 lab=VDD}
+C {lab_pin.sym} 3720 -460 0 0 {name=l249 lab=TRIGP}
+C {lab_pin.sym} 3680 -430 0 0 {name=l250 lab=TIMER}
+C {lab_pin.sym} 3720 -400 0 0 {name=l251 lab=HELD}
+C {lab_pin.sym} 3720 -430 0 0 {name=l252 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3700 -300 0 0 {name=MTRIGN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3720 -330 0 0 {name=l249 lab=HELD}
-C {lab_pin.sym} 3680 -300 0 0 {name=l250 lab=TIMER}
-C {lab_pin.sym} 3720 -270 0 0 {name=l251 lab=TRIGN}
-C {lab_pin.sym} 3720 -300 0 0 {name=l252 lab=VSS}
+C {lab_pin.sym} 3720 -330 0 0 {name=l253 lab=HELD}
+C {lab_pin.sym} 3680 -300 0 0 {name=l254 lab=TIMER}
+C {lab_pin.sym} 3720 -270 0 0 {name=l255 lab=TRIGN}
+C {lab_pin.sym} 3720 -300 0 0 {name=l256 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3700 -170 0 0 {name=MTRIGN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3720 -200 0 0 {name=l253 lab=TRIGN}
-C {lab_pin.sym} 3680 -170 0 0 {name=l254 lab=TIMER}
-C {lab_pin.sym} 3720 -140 0 0 {name=l255 lab=VSS}
-C {lab_pin.sym} 3720 -170 0 0 {name=l256 lab=VSS}
+C {lab_pin.sym} 3720 -200 0 0 {name=l257 lab=TRIGN}
+C {lab_pin.sym} 3680 -170 0 0 {name=l258 lab=TIMER}
+C {lab_pin.sym} 3720 -140 0 0 {name=l259 lab=VSS}
+C {lab_pin.sym} 3720 -170 0 0 {name=l260 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -40 0 0 {name=MTRIGPF l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3720 -70 0 0 {name=l257 lab=VSS}
-C {lab_pin.sym} 3680 -40 0 0 {name=l258 lab=HELD}
-C {lab_pin.sym} 3720 -10 0 0 {name=l259 lab=TRIGP}
-C {lab_pin.sym} 3720 -40 0 0 {name=l260 lab=VDD}
+C {lab_pin.sym} 3720 -70 0 0 {name=l261 lab=VSS}
+C {lab_pin.sym} 3680 -40 0 0 {name=l262 lab=HELD}
+C {lab_pin.sym} 3720 -10 0 0 {name=l263 lab=TRIGP}
+C {lab_pin.sym} 3720 -40 0 0 {name=l264 lab=VDD}
 T {feedback pair sets the hysteresis} 3760 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3700 90 0 0 {name=MTRIGNF l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3720 60 0 0 {name=l261 lab=TRIGN}
-C {lab_pin.sym} 3680 90 0 0 {name=l262 lab=HELD}
-C {lab_pin.sym} 3720 120 0 0 {name=l263 lab=VDD}
-C {lab_pin.sym} 3720 90 0 0 {name=l264 lab=VSS}
+C {lab_pin.sym} 3720 60 0 0 {name=l265 lab=TRIGN}
+C {lab_pin.sym} 3680 90 0 0 {name=l266 lab=HELD}
+C {lab_pin.sym} 3720 120 0 0 {name=l267 lab=VDD}
+C {lab_pin.sym} 3720 90 0 0 {name=l268 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3700 220 0 0 {name=MSHARP2P l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3720 190 0 0 {name=l265 lab=VDD}
-C {lab_pin.sym} 3680 220 0 0 {name=l266 lab=HELD}
-C {lab_pin.sym} 3720 250 0 0 {name=l267 lab=HELD_B}
-C {lab_pin.sym} 3720 220 0 0 {name=l268 lab=VDD}
+C {lab_pin.sym} 3720 190 0 0 {name=l269 lab=VDD}
+C {lab_pin.sym} 3680 220 0 0 {name=l270 lab=HELD}
+C {lab_pin.sym} 3720 250 0 0 {name=l271 lab=HELD_B}
+C {lab_pin.sym} 3720 220 0 0 {name=l272 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3700 350 0 0 {name=MSHARP2N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3720 320 0 0 {name=l269 lab=HELD_B}
-C {lab_pin.sym} 3680 350 0 0 {name=l270 lab=HELD}
-C {lab_pin.sym} 3720 380 0 0 {name=l271 lab=VSS}
-C {lab_pin.sym} 3720 350 0 0 {name=l272 lab=VSS}
+C {lab_pin.sym} 3720 320 0 0 {name=l273 lab=HELD_B}
+C {lab_pin.sym} 3680 350 0 0 {name=l274 lab=HELD}
+C {lab_pin.sym} 3720 380 0 0 {name=l275 lab=VSS}
+C {lab_pin.sym} 3720 350 0 0 {name=l276 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3700 480 0 0 {name=MSHARP4P l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3720 450 0 0 {name=l273 lab=VDD}
-C {lab_pin.sym} 3680 480 0 0 {name=l274 lab=HELD_B}
-C {lab_pin.sym} 3720 510 0 0 {name=l275 lab=SU_ACTIVE}
-C {lab_pin.sym} 3720 480 0 0 {name=l276 lab=VDD}
+C {lab_pin.sym} 3720 450 0 0 {name=l277 lab=VDD}
+C {lab_pin.sym} 3680 480 0 0 {name=l278 lab=HELD_B}
+C {lab_pin.sym} 3720 510 0 0 {name=l279 lab=SU_ACTIVE}
+C {lab_pin.sym} 3720 480 0 0 {name=l280 lab=VDD}
 T {drives the power-good gate} 3760 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3700 610 0 0 {name=MSHARP4N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3720 580 0 0 {name=l277 lab=SU_ACTIVE}
-C {lab_pin.sym} 3680 610 0 0 {name=l278 lab=HELD_B}
-C {lab_pin.sym} 3720 640 0 0 {name=l279 lab=VSS}
-C {lab_pin.sym} 3720 610 0 0 {name=l280 lab=VSS}
+C {lab_pin.sym} 3720 580 0 0 {name=l281 lab=SU_ACTIVE}
+C {lab_pin.sym} 3680 610 0 0 {name=l282 lab=HELD_B}
+C {lab_pin.sym} 3720 640 0 0 {name=l283 lab=VSS}
+C {lab_pin.sym} 3720 610 0 0 {name=l284 lab=VSS}
 T {Junction areas are left to the kit wrappers, which compute as, ad, ps and pd from w and ng} -600 -1100 0 0 0.2 0.2 {}

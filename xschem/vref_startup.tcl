@@ -62,6 +62,7 @@ set groups {
         {MSLEWD  nmos {0.15u 40u 1 1} {SLEW SLEW VSS VSS}       "long: rest leakage a fifth of the reference"}
         {MSLEWM  nmos {0.15u 40u 1 1} {SET_N SLEW VSS VSS}      ""}
         {MCLAMP  nmos {0.15u 0.13u 1 1} {VSS VSS SLEW VSS}      "holds SLEW near VSS while VREFC falls"}
+        {MFALL   nmos {0.6u 0.13u 1 1}  {SET_N VSS SLEW VSS}     "four times MCLAMP: a falling VREFC also pulls SET_N low, so an overshoot after a dip holds the release"}
         {MREF    pmos {8u 0.13u 16 1} {SET_N VDD VDD VDD}       "16 fingers of the core leaker's 0.5 um kind, 1/162 of it"}
         {MREFHYS pmos {8u 0.13u 16 1} {REF_HYS VDD VDD VDD}     "doubles the reference once settled: snap and hysteresis"}
         {MREFSW  pmos {0.5u 0.13u 1 1} {SET_N SET_B REF_HYS VDD} ""}
