@@ -42,13 +42,12 @@ hairline-vref events: supply dips and switch-offs from a settled supply
 .param    rise    = {kind == 5 ? 10u : 1u}
 
 * ---- Timing ------------------------------------------------------------------
-* The drawn start-up releases by about 1 ms at tt and ff and by 24 ms at ss,
-* 0 C, where the core also recovers slowest after a deep dip, so ss gets the
-* longer settle before the event and the longer run after it.
-.param    ramp    = 10u
-.param    settle  = {abs(vdd - 1.08) < 1m ? 30m : 5m}
-.param    after   = {abs(vdd - 1.08) < 1m ? 25m : 8m}
-.param    t_off   = {ramp + settle}
+* The run starts in the running state (operating point below) and holds the
+* supply 1 ms before the event. After a deep dip the core recovers slowest
+* at ss, 0 C, which gets the longer run after the event.
+.param    settle  = 1m
+.param    after   = {abs(vdd - 1.08) < 1m ? 40m : 8m}
+.param    t_off   = {settle}
 .param    t_low   = {t_off + fall}
 .param    t_held  = {t_low + hold}
 .param    t_back  = {t_held + rise}
@@ -57,7 +56,7 @@ hairline-vref events: supply dips and switch-offs from a settled supply
 .csparam  listed  = {event == floor(event) && event >= 1 && event <= 24 ? 1 : 0}
 
 * ---- Supply ------------------------------------------------------------------
-Vsupply   supply    0         pwl(0 0 {ramp} {vdd} {t_off} {vdd} {t_low} {level}
+Vsupply   supply    0         pwl(0 {vdd} {t_off} {vdd} {t_low} {level}
 +                             {t_held} {level} {t_back} {vdd})
 Rsupply   supply    vdd       10
 
@@ -67,6 +66,10 @@ xload     vref      0         cap_cmim  w=57.7u   l=57.7u   m=1
 xpgload   pg_sense  pg        vdd       0         sg13g2_inv_1
 Cpgwire   pg        0         5f
 Csense    pg_sense  0         2f
+
+* ---- Operating point ---------------------------------------------------------
+.param    vstart  = {vdd}
+.include running_top.spice
 
 * ---- Options -----------------------------------------------------------------
 * Backward Euler with tight truncation and a charge tolerance that sees fF

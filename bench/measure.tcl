@@ -557,7 +557,10 @@ proc measure::report_dips {folder} {
 # final value at any instant while PG is high, from PG's first rise on. PG is
 # read as logic on the same supply, from 0.3 V of supply, and the instants of
 # its edges count as high so that a value between two samples is not missed.
+# The run starts from the running state, so an operating point reached only
+# through the transient fallback is refused.
 proc measure::report_events {folder} {
+    require_direct_op $folder
     load [file join $folder events.txt] time times v(vdd) supply v(vref) vref v(pg) pg
     set end [lindex $times end]
     set last [window_mean $times $vref [expr {$end - 1e-3}] $end]

@@ -19,12 +19,16 @@ Voltage Subthreshold CMOS Voltage Reference Based On 2-T" (Dehghan and
 Yavari), Section II. A PMOS leaker with zero gate-source voltage feeds,
 through a cascode, a stack of four diode-connected NMOS cells, whose
 threshold differences add to the output. A five-transistor follower with a
-PMOS input pair buffers it. The start-up kicks the core and holds power-good
-low until the core runs, the supply has headroom, VREFC has stopped rising and
-the buffer has caught up, and it re-arms whenever VREF falls away. A rhigh
-ladder and a comparator against the buffered output make the brown-out
-detector, and the power-good logic gives PG = BOD_OK and not SU_ACTIVE, with
-PG also switching the ladder's hysteresis.
+PMOS input pair buffers it. A rhigh ladder and three comparators against the
+buffered output give the brown-out flag and two supply levels: the supply has
+headroom over the core, and VREF is not that of a dead core. The start-up
+kicks the core and holds power-good low until the core runs, both levels
+hold, VREFC has stopped rising and the buffer has caught up, and then for a
+blanking time that follows the bias current; any of these failing restarts
+it. A fast fall of the supply pulls PG low at once. The power-good logic
+gives PG = BOD_OK and not SU_ACTIVE, with PG also switching the ladder's
+hysteresis. While PG is high, VREF is within 13 mV of its final value,
+through supply dips of any depth and length and through power-offs.
 
 2. Block diagram
 ----------------
@@ -34,15 +38,17 @@ The diagram shows the signal flow. VDD and VSS reach every block.
 ::
 
                          KICK             VREFC              VREF
-      vref_startup ─────────▶ vref_core ──────▶ vref_buf ─────┬─────▶ bod_cmp (INN)
-        ▲   ▲   │                 │ VBP           ▲           │            ▲ (INP)
-        │   │   │                 └───────────────┴─ bias ────┼──── bod_cmp│
-        │   │   │ SU_ACTIVE                                  5 pF         VDIV
-        │   │   ▼                                          cap_cmim   bod_ladder ◀── HYS = PG
-        │   │ pg_logic ◀── BOD_OK ── bod_cmp (OUT)
-        │   │   └────▶ PG
-        │   └── VREFC (sense)
-        └────── VREF (sense)
+      vref_startup ─────────▶ vref_core ──────▶ vref_buf ─────┬─────▶ bod_cmp ×3 (VREF)
+      ▲ ▲ ▲ ▲   │                 │ VBP           ▲           │            ▲ VDIV, VFED, VLOW
+      │ │ │ │   │                 └───────────────┴─ bias ────┼──── bod_cmp│
+      │ │ │ │   │ SU_ACTIVE                                  5 pF     bod_ladder ◀── HYS = PG
+      │ │ │ │   ▼                                          cap_cmim
+      │ │ │ │ pg_logic ◀── BOD_OK ──────────────────── bod_cmp (VDIV, VREF)
+      │ │ │ │   └────▶ PG ◀── supply-drop clamp (vref_startup)
+      │ │ │ └── FED_OK ─────────────────────────────── bod_cmp (VFED, VREF)
+      │ │ └──── REF_OK ─────────────────────────────── bod_cmp (VREF, VLOW)
+      │ └────── VREFC (sense)
+      └──────── VREF (sense)
 
 The blocks are listed below with their ports in netlist order.
 
@@ -50,10 +56,12 @@ The blocks are listed below with their ports in netlist order.
 Block        Ports                                    Function
 ============ ======================================== ==========================================
 vref_core    VDD VSS VREFC VBP KICK                   leakage core, cascode, bias mirror gate VBP
-vref_startup VDD VSS VBP VREFC VREF KICK SU_ACTIVE    kick, release and re-arm
+vref_startup VDD VSS VBP VREFC VREF REF_OK FED_OK     kick, release timer, re-arm, supply-drop
+             KICK SU_ACTIVE PG                        clamp on PG
 vref_buf     VDD VSS INP OUT VBP                      unity-gain follower, PMOS input pair
-bod_ladder   VDD VSS VDIV HYS                         93 rhigh units, 3 shorted by HYS
-bod_cmp      VDD VSS INP INN OUT VBP                  PMOS-input comparator, OUT = BOD_OK
+bod_ladder   VDD VSS VDIV VLOW VFED HYS               93 rhigh units, 3 shorted by HYS
+bod_cmp      VDD VSS INP INN OUT VBP                  PMOS-input comparator; three instances
+                                                      give BOD_OK, FED_OK and REF_OK
 pg_logic     BOD_OK SU_ACTIVE PG VDD VSS              standard cells from the logic flow
 ============ ======================================== ==========================================
 
@@ -75,7 +83,8 @@ Port Direction Description
 VDD  supply    1.08 to 1.32 V
 VSS  supply    ground, the only substrate tie
 VREF output    buffered reference, 0.343 V at tt, into 5 pF cap_cmim (outside the IP)
-PG   output    power-good, high when VDD is above the trip and VREF is valid
+PG   output    power-good, high when VDD is above the trip and VREF is within 13 mV
+               of its final value
 ==== ========= ===================================================================
 
 4. Operating conditions
@@ -88,8 +97,8 @@ crossings of these ranges and the skewed corners are in section 9.
 Corner       Process Supply Temperature Resistors, capacitors
 ============ ======= ====== =========== ===================
 tt_1p20V_27C tt      1.20 V 27 °C       typical
-ss_1p08V_0C  ss      1.08 V 0 °C        typical
-ff_1p32V_70C ff      1.32 V 70 °C       typical
+ss_1p08V_0C  ss      1.08 V 0 °C        worst case (wcs)
+ff_1p32V_70C ff      1.32 V 70 °C       best case (bcs)
 ============ ======= ====== =========== ===================
 
 5. Characteristics
@@ -174,18 +183,18 @@ bound by the specification (400 nA). All figures are in nA.
 
 .. split-begin
 
-Written by `make split-record` on commit 20e6f70.
+Written by `make split-record` on commit 0ab6e9d with changes not yet committed.
 
 ============ ======== ======= ======== ======= ======== ======= ========
 Block        tt 27 °C tt 0 °C tt 70 °C ss 0 °C ss 70 °C ff 0 °C ff 70 °C
 ============ ======== ======= ======== ======= ======== ======= ========
 vref_core        37.7    11.0      233     1.6     28.5     116     1706
-vref_startup     18.1     9.5     69.1    26.7      7.0    71.2      377
-vref_buf          102    46.3      313    16.0      134     194      781
-bod_cmp          34.9    15.7      110     5.4     45.8    66.5      282
-bod_ladder       61.4    57.7     67.8    41.6     48.8    84.5     99.4
-pg_logic         0.22    0.12     0.96    0.02     0.08    0.78      6.4
-Total             255     140      794    91.2      265     533     3255
+vref_startup      4.5     2.0     14.7    0.67      5.8     9.0     47.9
+vref_buf          102    46.3      313    15.8      134     194      781
+bod_cmp           105    47.1      329    15.9      137     199      848
+bod_ladder       61.4    57.7     67.8    41.6     48.8    84.6     99.4
+pg_logic         0.25    0.12      1.2    0.02     0.10    0.84      7.5
+Total             311     164      959    75.6      355     603     3493
 ============ ======== ======= ======== ======= ======== ======= ========
 
 .. split-end
@@ -204,13 +213,14 @@ own supply grid. The 5 pF cap_cmim load is outside the IP.
 ============ ============ ============ =====================================
 Block        Area (µm²)   Size (µm)    Source
 ============ ============ ============ =====================================
-vref_core    37 485       719.5 × 52.1 drawn (Magic Tcl), signoff LVS run
-vref_startup 8 157        167.0 × 48.8 drawn (Magic Tcl), signoff LVS run
+vref_core    40 069       769.1 × 52.1 drawn (Magic Tcl), signoff LVS run
+vref_startup 13 019       202.7 × 64.2 drawn (Magic Tcl), signoff LVS run
 vref_buf     ≥ 182        \-           device area of the schematic
 bod_ladder   ≥ 3 117      \-           device area, 93 rhigh units 0.5 × 67 µm
-bod_cmp      ≥ 94         \-           device area of the schematic
+bod_cmp      ≥ 282        \-           device area of the schematic, three
+                                       instances
 pg_logic     610          23.0 × 26.5  die of the flow's routed block
-Whole IP     ≥ 49 645     \-           sum of the above
+Whole IP     ≥ 57 279     \-           sum of the above
 ============ ============ ============ =====================================
 
 8. Model and long records
@@ -322,7 +332,14 @@ sf, 1.2 V, 27 °C             VREF 0.77 V; bod stopped after 30 minutes
 ============================ ================================================================
 
 At the skewed corners the NMOS and PMOS threshold shifts add in every cell
-instead of cancelling, which only the trim of later work can absorb.
+instead of cancelling, which only the trim of later work can absorb. The
+table above is from the crossings run of commit 093bbdb and was not run
+again after the start-up was changed, except for PG at the skewed corners
+(crossing row pg_low_skewed, doc/design_review.rst, section 14). At sf the
+reference is 0.766 V, so the brown-out trip lies above 2 V and PG stays low
+(0.0004 of VDD). At fs the reference is 0.050 V, under the dead-core level
+of a fifth of VDD, so the start-up never releases and PG stays low (2e-6 of
+VDD) while the start-up draws its active current.
 
 10. Figures
 -----------
@@ -349,5 +366,5 @@ the sign-off run named in section 5, at tt (1.2 V, 27 °C), ss (1.08 V,
 
 .. figure:: plots/layout_vref_core.png
 
-   The drawn core, 719.5 × 52.1 µm.
+   The drawn core, 769.1 × 52.1 µm.
 

@@ -600,6 +600,7 @@ proc events_table {changes {header "time v(vdd) v(vref) v(pg) v(xdut.su_active)"
         lappend rows [join $row]
     }
     write_table events.txt $header $rows
+    write_log "Note: Simulation executed from .control section"
 }
 
 proc events_figures {} {
@@ -670,6 +671,12 @@ test events-6 {VREF still moving at the end fails, a slower drift passes} -body 
     events_table $changes
     list [lindex $moving 0] [string match "*VREF still moving*" [lindex $moving 1]] [lindex [events_figures] 1]
 } -result {1 1 1.00}
+
+test events-8 {a run that started from the transient fallback fails} -body {
+    events_table {}
+    write_log "Note: Transient op started"
+    events_failure
+} -match glob -result {1 *transient fallback*}
 
 test events-7 {a table without PG, a missing table and a garbled value fail} -body {
     events_table {} "time v(vdd) v(vref) v(xdut.su_active)"
