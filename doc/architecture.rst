@@ -93,73 +93,119 @@ Leaf          Ports                                     Function
 vref_core     VDD VSS VREFC VBP KICK                    five-cell leakage core, cascode, bias
                                                         branch (VBP unit PMOS gate, KICK cascode
                                                         gate)
-vref_startup  VDD VSS VBP VREFC VREF KICK SU_ACTIVE     kicks the core, holds SU_ACTIVE high until
-                                                        the core runs with headroom, VREFC has
-                                                        stopped rising and VREF is within about
-                                                        15 mV of VREFC; re-arms on any of these
+vref_startup  VDD VSS VBP VREFC VREF REF_OK FED_OK       kicks the core, holds SU_ACTIVE high until
+              KICK SU_ACTIVE PG                         five levels have held for a blanking time
+                                                        that scales with the bias, pulls PG low
+                                                        on a fast supply drop
 vref_buf      VDD VSS INP OUT VBP                       five-transistor OTA, PMOS input pair,
                                                         OUT tied to the inverting input
-bod_ladder    VDD VSS VDIV HYS                          93 identical rhigh units, tap at 35,
-                                                        HYS high shorts 3 units above the tap
-bod_cmp       VDD VSS INP INN OUT VBP                   PMOS-input comparator, INP = VDIV,
-                                                        INN = VREF, full-swing OUT = BOD_OK,
-                                                        weak pull-down when unbiased
+bod_ladder    VDD VSS VDIV VLOW VFED HYS                93 identical rhigh units, VDIV at 35,
+                                                        VLOW at 20, VFED at 42, HYS high shorts
+                                                        3 units above VDIV
+bod_cmp       VDD VSS INP INN OUT VBP                   PMOS-input comparator, full-swing OUT,
+                                                        weak pull-down when unbiased; three
+                                                        instances (BOD_OK, FED_OK, REF_OK)
 pg_logic      BOD_OK SU_ACTIVE PG VDD VSS               PG = BOD_OK and not SU_ACTIVE, PG also
                                                         drives HYS; rtl/pg_logic.sv through the
                                                         stock flow, spice/pg_logic.spice from its
                                                         netlist (one sg13g2_nor2b_2)
 ============= ========================================= ==========================================
 
-The start-up releases on four conditions, combined in one NAND4 whose output
-passes a Schmitt trigger and three inverters, so that SU_ACTIVE falls once and
-in tens of picoseconds however slowly a condition arrives. Every condition is
-a level, so the start-up has no latch and no state survives a dip. Apart from
-the kick, nothing in the start-up draws DC current from VREFC: only gates and
-one sense capacitor touch it.
+PG high means that VREF is within 13 mV (the hysteresis referred to VREF) of
+its final value at every instant while PG is high, through supply dips of any
+depth and length and through power-offs. The comparators read VREF against
+fractions of VDD, and the start-up reads VREF against VREFC, so none of them
+can see a reference that a supply event has moved together with its core.
+The start-up therefore releases only after its levels have held without a
+break for a blanking time that follows the core's own recovery, and a supply
+that falls faster than it can track pulls PG low at once.
 
-* RUN: VREFC above about 0.12 to 0.16 V, read by a leakage-biased inverter,
-  so the core is running. RUN_B is also tied to VDD by a 37 fF cap_cmim so
-  that it follows a fast ramp. While RUN is low, INJECT ties KICK (the
-  cascode gate) to VREFC and the core is kicked. The kick ends by itself once
-  VREFC rises.
-* FED: the supply has headroom above the core. Two diode-connected PMOS and
-  a sense PMOS with its gate on VREFC pull the flag node up against an NMOS
-  leaker. Both sides are leakage-referenced, so neither starves at low
-  supply and the threshold tracks the core. FED asserts at VDD - VREFC of
-  0.42 V at tt, 0.27 V at ss and 0.43 V at ff, so SU_ACTIVE is held high at
-  the supplies below about 0.7 V where a starved core, comparator and
-  buffer can agree.
+The three comparators share the ladder. BOD_OK (VDIV against VREF) is the
+brown-out flag. FED_OK (VFED, 42 units from VSS, against VREF) says that VDD
+is above VREF/k_fed, 0.76 to 0.79 V rising and 0.79 to 0.82 V falling over the
+corners, where the core's cascode has its 0.4 V of VDD - VREFC, yet below
+the falling trip. REF_OK (VREF against VLOW, 20 units from VSS) says that the
+core is not dead: VREF is above 0.23 to 0.29 V over the supply range. With
+BOD_OK, PG high implies k_low·VDD < VREF < k·VDD, from 0.23 to 0.29 V up to
+0.42 to 0.51 V. This finds a dead core (0.050 V at fs) and is no window on
+VREF's accuracy, which has no absolute reference in the IP to be checked
+against.
+
+The start-up's five release levels go into one NAND5 (ACTIVE_RAW, high while
+any level fails). Every level is a level, so no state survives a supply
+event except the charge of the timer, which any failing level clears. Apart
+from the kick, nothing in the start-up draws DC current from VREFC: only
+gates and one sense capacitor touch it.
+
+* RUN: VREFC above about 0.125 to 0.141 V, read by a leakage-biased
+  inverter, so the core is running. RUN_B is also tied to VDD by a 37 fF
+  cap_cmim so that it follows a fast ramp. While RUN is low, INJECT ties
+  KICK (the cascode gate) to VREFC and the core is kicked. The kick ends by
+  itself once VREFC rises.
+* FED_OK and REF_OK, from the comparators above.
 * CLOSE: VREF within the release window below VREFC, read by a PMOS-input
   comparator biased at IU/4. The pair is 5 units on VREF (the mirror's diode
   side) against 8 on VREFC (the output side), each unit 2 µm by 2 µm, so the
-  output side must win to assert CLOSE. A comparator with almost no bias
-  can still read close (F40, W2), so until RUN a 0.15 µm by 0.13 µm PMOS
-  (MFARSET) holds FAR_FLAG at VDD, and two NMOS of the same size tie NEAR
-  to MIRROR (MNEARRST) and MIRROR to VSS (MMIRRST). Once the core runs,
-  MNEARRST has no drain-source voltage, so its leakage cannot block the
-  release, and the leakage of MMIRRST can only widen the window.
-  The mirror devices are 0.5 µm by 50 µm, so that their VGS stays above 4 UT
-  at ff and 70 °C. The comparator releases 13 to 17 mV below VREFC. Once
-  released, nine more units join the VREFC side, and CLOSE falls again only
-  when VREF is about 40 mV below VREFC, so that supply steps inside the
-  range (a VREF dip of about 13 mV) leave PG high.
+  output side must win to assert CLOSE. Its PMOS sit in their own n-well on
+  their common source TAIL, so that a supply step reaches VREFC through no
+  gate-to-well capacitance. A comparator with almost no bias can still read
+  close (F40, W2), so until RUN a 0.15 µm by 0.13 µm PMOS (MFARSET) holds
+  FAR_FLAG at VDD, and two NMOS of the same size tie NEAR to MIRROR
+  (MNEARRST) and MIRROR to VSS (MMIRRST). The mirror devices are 0.5 µm by
+  50 µm, so that their VGS stays above 4 UT at ff and 70 °C. The comparator
+  releases 13 to 17 mV below VREFC. Once the timer has released, nine more
+  units join the VREFC side, and CLOSE falls again only when VREF is about
+  40 mV below VREFC, so that supply steps inside the range leave PG high.
 * SETTLED: VREFC has stopped rising. A 0.5 pF cap_cmim (CSENSE) hangs from
   VREFC onto the sense node SLEW, which a long diode-connected NMOS holds at
   VSS. While VREFC rises, about a third of its charging current flows through
   the diode, and an equal NMOS mirrors it onto the flag node against a
-  reference leaker of two fingers of the core leaker's kind. The core closes
-  in on its final value by its own leakage I1, with a charging current
-  proportional to its distance from that value times I1, so the threshold
-  scales with I1 at every corner. The sense devices are 40 µm long, so their
-  leakage at rest is a fifth of the reference at ss and 0 °C. An NMOS clamp
-  holds SLEW near VSS while VREFC falls, so the sense is ready the moment
-  VREFC climbs back. Once settled, SLEW sits at VSS with no current and
-  CSENSE has no effect on VREFC.
+  reference leaker of two fingers of the core leaker's kind, so the threshold
+  scales with the core's own leakage at every corner. An NMOS clamp holds
+  SLEW near VSS while VREFC falls, and a second NMOS four times as wide
+  (MFALL), in parallel with it, pulls the flag node low, so a falling VREFC
+  holds the release as a rising one does. After a deep dip the charge left
+  on the leaker's drain lifts VREFC by up to 100 mV at ss (F51), and the
+  release waits for that overshoot to decay. Once settled, SLEW sits at VSS
+  with no current and CSENSE has no effect on VREFC.
 
-Once released, only the four levels decide. A brown-out that stops the core
-re-arms through RUN, one that lowers the supply below the headroom re-arms
-through FED, one that leaves VREF far below VREFC re-arms through CLOSE, and
-the core's recovery after any dip re-arms through SETTLED.
+The timer is a 1.35 pF cap_cmim (CTIMER) on node TIMER, charged by a stack
+of four unit PMOS on VBP (IU/4) and cleared by an NMOS on ACTIVE_RAW. TIMER
+passes a Schmitt trigger and two inverters to SU_ACTIVE, so SU_ACTIVE falls
+once, after every level has held for
+
+    T_blank = C_TIMER · V_sw / (IU/4)
+
+with V_sw the trigger's rising threshold, about 0.6 of VDD: about 2.4 ms at
+ss and 0 °C, 0.46 ms at tt and 64 µs at ff and 70 °C, twice the core's own
+recovery. The blanking time
+follows IU, as the core's recovery after a deep dip follows its own leakage
+(an overshoot of VREFC by the charge that a dip leaves on the leaker's drain,
+about 1 ms to fall under 13 mV at ss). BOD_OK does not clear the timer, so a
+slow ramp through the rising trip is not delayed. Once TIMER reaches VDD the
+stack has no VSD and carries no current. An overshoot of VREFC lifts IU
+and so shortens the blanking time, which is why SETTLED also watches VREFC
+fall (F51).
+
+The supply-drop clamp holds the supply's last level on node HOLD (a 0.15 pF
+cap_cmim charged through a diode-connected PMOS of 10 µm by 1 µm, which keeps
+HOLD within 16 to 57 mV of VDD soon after a ramp). A long PMOS (MDROP, 0.15 µm
+by 2 µm, source HOLD, gate VDD) drives node DROP against an NMOS mirrored
+from the CLOSE comparator's diode (about IU/8), and both PMOS sit in an
+n-well on HOLD, so that HOLD cannot discharge through a junction into a
+fallen VDD. When VDD falls faster than HOLD can follow through IU/8 (about
+1 V/ms at ss and 50 V/ms at ff) and by more than about one PMOS threshold,
+DROP rises to HOLD's level, whatever VDD has fallen to. DROP clears the
+timer and pulls PG to VSS through a 1 µm NMOS (MPGCLAMP), within a fraction
+of a µs, before the 6·IU of the buffer's output NMOS has pulled the 5 pF
+load 13 mV down. HOLD empties through IU/8 (under 0.5 V within 0.35 ms at ff
+and 70 °C, 3.6 ms at tt), so through a long dip PG is held low by BOD_OK
+and the timer by the levels, not by the clamp. Slow falls (the bod ramp at 20 mV/ms) are tracked, and
+steps from 1.32 to 1.08 V stay below the threshold. Steps from the supply to
+30 mV over the falling trip leave PG high, so the core must hold VREF
+through them itself: vref_core ties KICK and VBP to VDD by 0.3 pF and 1 pF
+cap_cmim, so that the cascode and every mirror keep their gate-source
+voltage through the step.
 
 4. Budgets
 ----------
@@ -167,19 +213,24 @@ the core's recovery after any dip re-arms through SETTLED.
 The current budget below is at 1.2 V, 27 °C, typical, against the 400 nA row.
 Every bias is a copy of the unit PMOS MBIAS (w 1 µm, l 2 µm) at IU, 8.5 nA at
 tt, 1.44 nA at ss and 0 °C and 65.1 nA at ff and 70 °C (doc/error_budget.rst,
-section 4). The measured column is from the split bench at tt, a 25 ms
-transient of the whole circuit with one ammeter per block.
+section 4). The measured column is from the split bench at tt, a 40 ms
+transient of the whole circuit with one ammeter per block, averaged over 35
+to 40 ms (make split-record, doc/datasheet.rst, section 6).
 
 ============= ============ ============= ==========================================
 Block         Budget (nA)  Measured (nA) Basis
 ============= ============ ============= ==========================================
 vref_core     40           37.7          leakage branch plus bias branch IU
-vref_startup  20           18.1          comparator tail IU/4, load IU/4, leakers
-vref_buf      111          102.2         tail of 12 units
-bod_cmp       40           34.9          tail of 4 units and output stage of 4
+vref_startup  6            4.5           comparator tail IU/4 and load IU/4 once
+                                         released; at most 1.6 times IU/2 at
+                                         every corner (row
+                                         startup_running_current)
+vref_buf      111          102           tail of 12 units
+bod_cmp       120          105           three instances, each a tail of 4 units
+                                         and an output stage of 4
 bod_ladder    61           61.4          93 units of 215 kΩ
-pg_logic      1            0.22          leakage
-Total         273          254.6         36 % below the row
+pg_logic      1            0.25          leakage
+Total         339          311           22 % below the row
 ============= ============ ============= ==========================================
 
 The output error budget below is in millivolts of VREF at 0.34 V. It was set

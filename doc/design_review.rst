@@ -373,3 +373,270 @@ Written by `make review-runs` on commit 7b9746c.
   ss_1p08V_0C, 1 mV/ms       not measured: 27 of 30 samples gave a margin, the smallest 2.72 mV
 
 .. slow-release-end
+
+10. Findings on the start-up with a release timer
+-------------------------------------------------
+
+The review of the drawn IP (core and start-up from their merged extractions,
+commit 7a337a2) ran the whole circuit through supply events in decks of its
+own and read the netlists. Its four cases and what covers them are below.
+
+==== ======== =========================================== =========================================== ==========================================
+No.  Severity Failing case                                Fix                                         Covered by
+==== ======== =========================================== =========================================== ==========================================
+D1   serious  PG high while VREF is far off: 56.7 mV at   Release timer, supply levels from the       rows vref_error_pg_high_tt, _ss, _ff (six
+              ss after 10 ms at 0.3 V; a dip from 1.32 to ladder, supply-drop clamp, comparator well  worst events of each corner), make
+              0.92 V at ss moved VREF by -17.7/+16.8 mV   on its tail, core gates tied to VDD,        supply-events (24 events at each corner,
+              with PG high; a short power-off gave a      SETTLED also on a falling VREFC (F51)       section 13), rows pg_valid_after_dip and
+              30 µs PG pulse with VREF 75 mV low at tt                                                pg_through_steps
+D2   serious  The start-up never switches itself off:     FED removed (its level comes from the       row startup_running_current (bench split,
+              FED_N sits 0.22 to 0.26 V under VDD, 13 nA  ladder); logic at 0.15 µm; every flag at   every corner, at most 1.6 times IU/2)
+              of through current at tt and 315 nA at ff,  a rail once released
+              70 °C; SET_N 0.17 V under VDD at ss
+D3   serious  PG rises at fs on VREF = 0.050 V            REF_OK (VREF over 20/93 of VDD) holds the   crossing row pg_low_skewed at sf and fs
+                                                          start-up                                    (section 14)
+D4   minor    pg_during_startup is 0.096 at ss against    The cause is stated in                      row pg_during_startup
+              0.1                                         doc/error_budget.rst, section 5
+==== ======== =========================================== =========================================== ==========================================
+
+The plan that answers them was reviewed before it was built.
+
+The plan was reviewed by a reviewer who
+read only the specification and that plan and ran single devices and a
+stand-in timer cell in ngspice. Its first version cleared the timer on
+BOD_OK, kept the leakage-referenced FED and had no clamp; the table gives
+what that review found and what changed.
+
+==== ======== =========================================== =========================================== ==========================================
+No.  Severity Failing case                                Fix                                         Covered by
+==== ======== =========================================== =========================================== ==========================================
+R1   serious  At ss a 0.3 V dip for 10 ms returns with    Timer cleared by the core's levels only,    row vref_error_pg_high (events 5 to 8 at
+              VREFC overshooting by 28 mV, about 1 ms to  sized for 1.3 ms at ss (0.66 pF); the       ss, make supply-events); rows pg_rise and
+              fall under 13 mV; a 0.37 ms timer releases  headroom level FED_OK from a ladder tap     pg_hysteresis; make review-runs (rate)
+              at about 21 mV. A longer timer cleared by   (VDD over 0.76 to 0.82 V at every corner)
+              BOD_OK delays the rising trip by up to      in place of FED (0.27 V of headroom at ss)
+              17 mV at 20 mV/ms and fails the 20 against
+              10 mV/ms agreement (8.7 mV against 5 mV)
+R2   moderate The Schmitt trigger switches at 0.60 to     Timer budgeted at the simulated threshold   bench split (running state), records of
+              0.64 of VDD, not half, so the timer is 30 % (0.6 of VDD)                                make supply-events
+              longer than budgeted
+R3   moderate A step to 30 mV over the falling trip       CLOSE comparator's PMOS in a well on their  row vref_error_pg_high (events 17 to 20),
+              leaves PG high, and VREF moved +12.2 mV at  tail; KICK and VBP tied to VDD by 0.3 and   row pg_through_steps; section 12
+              tt against 13 mV; no level can see it       1 pF (section 12)
+R4   minor    The timer's stack conducts backwards when   The supply-drop clamp clears the timer      row vref_error_pg_high (events 1 to 12,
+              VBP collapses, so TIMER follows VDD down;   from HOLD's stored level, whatever VDD      21 to 24)
+              at 0.3 V the reset NMOS sinks 0.45 nA       has fallen to
+R5   minor    The row judges PG from 0.3 V of VDD, the    Kept at 0.3 V, the level from which the     measure::report_events, tests/measure.test
+              level of one dip; which side a 0.3 V hold   logic rows judge PG; the 0.3 V holds sit
+              falls on depends on rounding                0.4 µV under it behind the 10 Ω source,
+                                                          so their edges are judged and their holds
+                                                          are not (stated with the record)
+R6   minor    The plan's REF_OK window was wrong: with    The window is stated as a dead-core check   crossing row pg_low_skewed (sf, fs)
+              PG high it is 0.240 to 0.293 V up to 0.420  in doc/architecture.rst, with these
+              to 0.513 V, above the 0.42 V output ceiling numbers
+==== ======== =========================================== =========================================== ==========================================
+
+11. Findings on the changed start-up, second version
+----------------------------------------------------
+
+The plan that answered section 10 (timer cleared by the core's levels, FED_OK
+and REF_OK from the ladder, the supply-drop clamp, the comparator's well on
+its tail and the core's two capacitors to VDD) went to a second reviewer
+with the same brief, who ran the clamp as a sub-circuit of kit devices.
+
+==== ======== =========================================== =========================================== ==========================================
+No.  Severity Failing case                                Fix                                         Covered by
+==== ======== =========================================== =========================================== ==========================================
+Q1   moderate At ss HOLD charges only through a 0.15 µm   HOLD's diode 10 µm by 1 µm: the 0.6 V dip   row vref_error_pg_high (events 9 to 12
+              by 2 µm diode and lags VDD by 0.14 V 5 ms   fires the clamp within 1 µs of its edge     at ss), make supply-events
+              after a 30 µs ramp, so a 1 µs dip to 0.6 V  2 ms after the ramp
+              gives DROP 0.28 V and no clamp
+Q2   moderate T_blank is 1.20 ms at ss by hand, 1.08 ms   CTIMER 30 µm by 30 µm (1.35 pF): about      make supply-events at ss (events 5 to 8)
+              at the low capacitor corner, against about  2.4 ms at ss, 0.46 ms at tt, 64 µs at ff
+              1 ms for the ss overshoot to decay
+Q3   moderate The fs crossing holds SU_ACTIVE high        Listed as a miss of the crossings with its  crossing row pg_low_skewed (sf, fs),
+              forever on VREF = 0.050 V: the output is    figures (signoff/pending,                   make crossings
+              86 % low and the start-up never switches    crossings_misses); only trim moves the core
+              off                                         at fs
+Q4   minor    The clamp's pull-down follows the CLOSE     None built: a clamp that fires drops PG     row vref_error_pg_high (events 17 to 20
+              comparator's split (0.06 to 0.19 IU once    safely. The trip is a fall of 0.29 to       at ff), row pg_through_steps
+              the window widens), so at ff the clamp      0.35 V at ff and about 0.33 V at tt, and
+              fires on falls of 0.29 to 0.35 V and the    steps of 1.32 to 1.08 V stay below it
+              dip to 30 mV over the falling trip drops PG
+Q5   minor    HOLD settles 16 to 57 mV under VDD, and     doc/architecture.rst says so: for long      row vref_error_pg_high (events 8, 12,
+              after a power-off it is under 0.5 V in      dips the levels and the timer hold PG low,  24 at ff)
+              0.35 ms at ff, so long dips rest on the     not the clamp
+              logic at 0.3 V
+==== ======== =========================================== =========================================== ==========================================
+
+12. Supply steps that leave PG high
+-----------------------------------
+
+A step that stays above the falling trip leaves PG high, so VREF must hold
+through it. The paths from VDD into VREFC were separated in scratch runs
+(extracted core and start-up of commit 7a337a2, the other blocks as
+schematics), each cut by feeding one block an ideal copy of VREFC or by
+slowing one group's supply edge. The table gives each path's share of
+VREFC's 21.1 mV dip on a step from 1.2 to 0.90 V in 1 µs at tt.
+
+============================================== ===========
+Path into VREFC                                Share (mV)
+============================================== ===========
+Gate-to-well capacitance of the start-up's     8.1
+comparator PMOS (wells on VDD)
+Through the comparator's TAIL node             3.5
+Start-up wiring between VDD and VREFC          1.9
+Cascode and bias gates lagging VDD (core)      6.6
+Buffer input                                   0.5
+============================================== ===========
+
+The changes were tried one at a time, and the table gives VREF's excursion
+down and up (mV) on the same step at tt.
+
+================================================ =============
+Change                                           VREF (mV)
+================================================ =============
+None                                             -10.9/+12.3
+Start-up comparator's PMOS in a well on TAIL     -5.7/+6.7
+KICK to VDD 0.3 pF and VBP to VDD 1 pF           -8.6/+8.3
+CFILTER doubled (2.7 pF)                         -8.0/+8.8
+Well on TAIL with both capacitors (built)        -3.3/+3.2
+================================================ =============
+
+With the built change, VREF moved -2.5/+2.5 mV at tt, -5.3/+6.8 mV at ss and
+-1.3/+1.2 mV at ff on steps of 1.32 to 1.08 V, and -3.5/+4.5 mV at ss for
+1.08 to 0.922 V and -2.3/+2.1 mV at ff for 1.32 to 0.92 V. The supply
+current, VREF, PSRR at 100 Hz at tt and ff and the start-up at every corner
+were unchanged within 0.3 %.
+
+13. Supply events
+-----------------
+
+The events bench runs 24 supply events at each corner (`make supply-events`):
+from the corner's supply, dips to 0 V, 0.3 V, 0.6 V, 15 mV under the falling
+trip and 30 mV over it, each held 10 µs, 100 µs, 1 ms and 10 ms with 1 µs
+edges, and the supply switched off (a 10 ns fall to 0 V) for the same times
+and back on the specification's 10 µs ramp. Each run starts from the running
+state at the corner's supply (an operating point from the project's
+nodesets, refused if ngspice reached it only through its transient
+fallback) and holds the supply 1 ms before the event. VREF must stay within
+13 mV of its final value (the mean of the run's last 2 ms, refused if VREF
+still moves by 0.5 mV between its last two 1 ms windows) at every instant
+while PG is high (above half of VDD, from 0.3 V of VDD). The 0.3 V holds sit
+0.4 µV under 0.3 V behind the 10 Ω source, so only their edges are judged.
+CI runs the six worst cases of each corner as the record below found them.
+
+.. supply-events-begin
+
+Written by `make supply-events` on commit 4bbfb30 with changes not yet committed.
+
+::
+
+  Corner        Event  Supply event                                     Error (mV)  PG rises  PG final  Result
+  tt_1p20V_27C  1      dip to 0 V for 10 µs                             7.67        2         1.000     met
+  tt_1p20V_27C  2      dip to 0 V for 100 µs                            7.67        2         1.000     met
+  tt_1p20V_27C  3      dip to 0 V for 1 ms                              7.67        2         1.000     met
+  tt_1p20V_27C  4      dip to 0 V for 10 ms                             7.67        2         1.000     met
+  tt_1p20V_27C  5      dip to 0.3 V for 10 µs                           7.15        2         1.000     met
+  tt_1p20V_27C  6      dip to 0.3 V for 100 µs                          7.15        2         1.000     met
+  tt_1p20V_27C  7      dip to 0.3 V for 1 ms                            7.15        2         1.000     met
+  tt_1p20V_27C  8      dip to 0.3 V for 10 ms                           7.15        2         1.000     met
+  tt_1p20V_27C  9      dip to 0.6 V for 10 µs                           4.95        2         1.000     met
+  tt_1p20V_27C  10     dip to 0.6 V for 100 µs                          4.95        2         1.000     met
+  tt_1p20V_27C  11     dip to 0.6 V for 1 ms                            4.95        2         1.000     met
+  tt_1p20V_27C  12     dip to 0.6 V for 10 ms                           4.95        2         1.000     met
+  tt_1p20V_27C  13     dip to 15 mV under the falling trip for 10 µs    6.10        2         1.000     met
+  tt_1p20V_27C  14     dip to 15 mV under the falling trip for 100 µs   3.86        2         1.000     met
+  tt_1p20V_27C  15     dip to 15 mV under the falling trip for 1 ms     3.84        2         1.000     met
+  tt_1p20V_27C  16     dip to 15 mV under the falling trip for 10 ms    3.84        2         1.000     met
+  tt_1p20V_27C  17     dip to 30 mV over the falling trip for 10 µs     4.69        1         1.000     met
+  tt_1p20V_27C  18     dip to 30 mV over the falling trip for 100 µs    3.26        1         1.000     met
+  tt_1p20V_27C  19     dip to 30 mV over the falling trip for 1 ms      3.24        1         1.000     met
+  tt_1p20V_27C  20     dip to 30 mV over the falling trip for 10 ms     3.24        1         1.000     met
+  tt_1p20V_27C  21     switched off for 10 µs                           5.00        2         1.000     met
+  tt_1p20V_27C  22     switched off for 100 µs                          5.00        2         1.000     met
+  tt_1p20V_27C  23     switched off for 1 ms                            5.00        2         1.000     met
+  tt_1p20V_27C  24     switched off for 10 ms                           5.00        2         1.000     met
+  ss_1p08V_0C   1      dip to 0 V for 10 µs                             18.13       2         1.000     missed
+  ss_1p08V_0C   2      dip to 0 V for 100 µs                            8.87        2         1.000     met
+  ss_1p08V_0C   3      dip to 0 V for 1 ms                              8.81        2         1.000     met
+  ss_1p08V_0C   4      dip to 0 V for 10 ms                             8.77        2         1.000     met
+  ss_1p08V_0C   5      dip to 0.3 V for 10 µs                           11.08       2         1.000     met
+  ss_1p08V_0C   6      dip to 0.3 V for 100 µs                          11.08       2         1.000     met
+  ss_1p08V_0C   7      dip to 0.3 V for 1 ms                            11.76       2         1.000     met
+  ss_1p08V_0C   8      dip to 0.3 V for 10 ms                           40.89       2         1.000     missed
+  ss_1p08V_0C   9      dip to 0.6 V for 10 µs                           3.83        2         1.000     met
+  ss_1p08V_0C   10     dip to 0.6 V for 100 µs                          3.83        2         1.000     met
+  ss_1p08V_0C   11     dip to 0.6 V for 1 ms                            3.84        2         1.000     met
+  ss_1p08V_0C   12     dip to 0.6 V for 10 ms                           4.76        2         1.000     met
+  ss_1p08V_0C   13     dip to 15 mV under the falling trip for 10 µs    1.63        1         1.000     met
+  ss_1p08V_0C   14     dip to 15 mV under the falling trip for 100 µs   3.51        2         1.000     met
+  ss_1p08V_0C   15     dip to 15 mV under the falling trip for 1 ms     5.22        2         1.000     met
+  ss_1p08V_0C   16     dip to 15 mV under the falling trip for 10 ms    4.21        2         1.000     met
+  ss_1p08V_0C   17     dip to 30 mV over the falling trip for 10 µs     1.26        1         1.000     met
+  ss_1p08V_0C   18     dip to 30 mV over the falling trip for 100 µs    2.66        1         1.000     met
+  ss_1p08V_0C   19     dip to 30 mV over the falling trip for 1 ms      4.10        1         1.000     met
+  ss_1p08V_0C   20     dip to 30 mV over the falling trip for 10 ms     3.27        1         1.000     met
+  ss_1p08V_0C   21     switched off for 10 µs                           14.67       2         1.000     missed
+  ss_1p08V_0C   22     switched off for 100 µs                          4.21        2         1.000     met
+  ss_1p08V_0C   23     switched off for 1 ms                            4.12        2         1.000     met
+  ss_1p08V_0C   24     switched off for 10 ms                           4.11        2         1.000     met
+  ff_1p32V_70C  1      dip to 0 V for 10 µs                             8.62        2         1.000     met
+  ff_1p32V_70C  2      dip to 0 V for 100 µs                            8.62        2         1.000     met
+  ff_1p32V_70C  3      dip to 0 V for 1 ms                              8.62        2         1.000     met
+  ff_1p32V_70C  4      dip to 0 V for 10 ms                             8.62        2         1.000     met
+  ff_1p32V_70C  5      dip to 0.3 V for 10 µs                           7.84        2         1.000     met
+  ff_1p32V_70C  6      dip to 0.3 V for 100 µs                          7.84        2         1.000     met
+  ff_1p32V_70C  7      dip to 0.3 V for 1 ms                            7.84        2         1.000     met
+  ff_1p32V_70C  8      dip to 0.3 V for 10 ms                           7.84        2         1.000     met
+  ff_1p32V_70C  9      dip to 0.6 V for 10 µs                           5.42        2         1.000     met
+  ff_1p32V_70C  10     dip to 0.6 V for 100 µs                          5.42        2         1.000     met
+  ff_1p32V_70C  11     dip to 0.6 V for 1 ms                            5.42        2         1.000     met
+  ff_1p32V_70C  12     dip to 0.6 V for 10 ms                           5.42        2         1.000     met
+  ff_1p32V_70C  13     dip to 15 mV under the falling trip for 10 µs    2.90        2         1.000     met
+  ff_1p32V_70C  14     dip to 15 mV under the falling trip for 100 µs   2.90        2         1.000     met
+  ff_1p32V_70C  15     dip to 15 mV under the falling trip for 1 ms     2.90        2         1.000     met
+  ff_1p32V_70C  16     dip to 15 mV under the falling trip for 10 ms    2.90        2         1.000     met
+  ff_1p32V_70C  17     dip to 30 mV over the falling trip for 10 µs     2.60        1         1.000     met
+  ff_1p32V_70C  18     dip to 30 mV over the falling trip for 100 µs    2.60        1         1.000     met
+  ff_1p32V_70C  19     dip to 30 mV over the falling trip for 1 ms      2.60        1         1.000     met
+  ff_1p32V_70C  20     dip to 30 mV over the falling trip for 10 ms     2.60        1         1.000     met
+  ff_1p32V_70C  21     switched off for 10 µs                           6.94        2         1.000     met
+  ff_1p32V_70C  22     switched off for 100 µs                          6.94        2         1.000     met
+  ff_1p32V_70C  23     switched off for 1 ms                            6.94        2         1.000     met
+  ff_1p32V_70C  24     switched off for 10 ms                           6.94        2         1.000     met
+  Worst six at tt_1p20V_27C: events 4, 1, 2, 3, 5, 6
+  Worst six at ss_1p08V_0C: events 8, 1, 21, 7, 5, 6
+  Worst six at ff_1p32V_70C: events 1, 2, 3, 4, 5, 6
+
+.. supply-events-end
+
+The change not yet committed when the record was written was README.md
+alone. At tt and ff every event is met (worst 7.67 and 8.62 mV, the fall of
+a dip to 0 V before the clamp acts). At ss three events miss: a dip to 0.3 V
+for 10 ms (40.9 mV), a dip to 0 V for 10 µs (18.1 mV) and a switch-off for
+10 µs (14.7 mV). After a deep dip the drawn core's VREFC overshoots and VREF
+moves again after the release (doc/failures.rst, F51), and the row
+vref_error_pg_high_ss stays on signoff/pending.
+
+14. Power-good on a reference out of range
+------------------------------------------
+
+At the skewed crossings the threshold shifts of the core's devices add, so
+VREF is far out of 0.30 to 0.42 V, which only trim mends. PG must stay low
+there (crossing row pg_low_skewed, PG at most 0.1 of VDD once the supply is
+up, top bench on the schematics). At sf BOD_OK never rises in the supply
+range, and at fs REF_OK holds the start-up, so the start-up never releases
+and draws its active current.
+
+.. skewed-pg-begin
+
+Written by `make review-runs` on commit 2953cb1.
+
+::
+
+  Corner         VREF (V)  PG's largest share of VDD  Result
+  sf_1p20V_27C   0.7662    0.000373                   met
+  fs_1p20V_27C   0.0499    2.14e-06                   met
+
+.. skewed-pg-end

@@ -210,6 +210,21 @@ circuit releases at ss in every bench, which a threshold above VREFC would
 forbid. A slower ramp at ss has not been run. Three samples reached their operating point only through
 the transient fallback and were refused. The item stays on signoff/pending.
 
+PG's largest share of the final supply before the release (row
+pg_during_startup, at most 0.1) is 0.097 at ss and has a margin of 3 %. On
+the 10 µs ramp at ss and 0 °C it is reached 4 µs into the ramp, with VDD at
+0.43 V: PG is 0.105 V while SU_ACTIVE is 0.32 V, and at that supply the
+power-good gate's NMOS is in weak inversion and only ratios PG down to a
+quarter of VDD against its PMOS. Logic on the same supply reads PG low
+there (it is under half of VDD), and from VDD of about 0.6 V on PG is held
+at VSS. The row takes PG against the final 1.08 V, which is where the
+margin is small, and at the crossing of ss with the best-case passives the
+same ratio gives 0.108 (doc/crossings.rst). The gate is the flow's cell
+(sg13g2_nor2b_2), so the margin can only grow with a stronger cell from the
+flow or a pull-down on PG that acts below 0.5 V of supply; neither is built.
+Top bench at ss on the schematics, 2026-12-26 (the CI figure is in
+doc/datasheet.rst).
+
 The temperature drift is over budget at ss and ff. It is the leaker's gate
 current into its drain at the cold end together with the thresholds' own
 curvature (doc/failures.rst, F20 and F22), and it stays on signoff/pending.

@@ -487,3 +487,69 @@ F46. The model's PG fall on a slow ramp sat 2.0 mV under its fitted trip (ss)
      Fix: the bench compares each PG edge with the trip that the model's own
      VREF sets at that moment (fit::pg_edge_errors), which is what the
      regenerative node must meet: -0.02 and -0.49 mV at ss.
+
+7. Power-good through supply events
+-----------------------------------
+
+The entries below were met while making PG valid through supply events
+(row vref_error_pg_high). The scratch runs used the schematic start-up with
+the extracted core of commit 7a337a2.
+
+F47. PG rose 5 µs after a dip's return with VREF 76 mV low (scratch)
+     A dip from 1.2 V to 0.3 V for 10 ms with 1 µs edges at tt: every
+     release level held again within 5 µs of the return, and PG rose with
+     VREF at 0.268 V against 0.343 V. VREF then overshot by 29 mV, because
+     the charge that the dip had left on the leaker's drain flowed into
+     VREFC once the cascode saturated again. Cause: every level compares
+     the core with itself (VREF with VREFC, VREFC with a leakage threshold),
+     and a supply event moves both together. Fix: the release timer, which
+     any failing level clears and which needs every level to hold for a
+     blanking time that follows IU. The same dip now gives 1.6 mV.
+
+F48. The supply-drop clamp's hold node fell with VDD (scratch)
+     The first clamp held the supply's level on a 0.15 pF node HOLD through
+     PMOS in the VDD well. On a 1 µs fall to 0.3 V, HOLD fell from 1.16 V to
+     0.55 V with VDD, so the clamp never fired. Cause: HOLD's p+ diffusions
+     forward-biased into the fallen VDD well, and the vertical PNP under them
+     carried HOLD's charge to the substrate. Fix: both PMOS of the clamp in
+     their own n-well on HOLD.
+
+F49. The clamp's own pull-down drained the hold node (scratch)
+     With the well on HOLD, HOLD still fell by 0.45 V within the edge. The
+     pull-down on DROP (an NMOS with its gate on VDD, then on VREF) sank
+     the current of a 2 µm MDROP at 0.6 to 0.8 V of supply, so DROP stayed
+     under 60 mV while HOLD emptied. A PMOS from HOLD straight onto
+     SU_ACTIVE did the same against SU_ACTIVE's driver. Fix: MDROP long
+     (0.15 µm by 2 µm), DROP's pull-down at IU/8 from the comparator's
+     mirror, and the clamp acts through NMOS gates only (PG and the timer),
+     so HOLD's charge is spent on nothing but IU/8.
+
+F50. A longer gate leaked more in the start-up's logic (scratch, ff 70 °C)
+     With the FED leaker gone, the released start-up still drew 61 nA at
+     ff, 1.32 V, 70 °C against its comparator's 32 nA: 18.5 nA in the off
+     devices of its logic and 8.9 nA in the RUN leaker. Gates of 0.3 µm in
+     place of 0.13 µm raised the logic's share to 22.5 nA and the timer's
+     reset leakage from 1.2 to 4.8 nA, since these lv devices lose threshold
+     with length. Fix: the logic at the minimum width of 0.15 µm with the
+     minimum length, and the RUN leaker at 3 µm in place of 4 µm: 5.7 nA of
+     logic leakage at ff and 70 °C.
+
+F51. PG rose 25 mV off after a deep dip at ss on the drawn start-up
+     On the drawn core and start-up at ss, 1.08 V, 0 °C, a dip to 0.3 V for
+     10 ms with 10 µs edges (bench dips) left VREFC 100 mV over its final
+     value 0.3 ms after the return, falling back over about 2.5 ms, with
+     the start-up drawn and with it as a schematic alike. With the
+     schematic start-up the release waited (0.8 mV at PG's rise), because
+     the return's rising edge held SETTLED low for 2 ms. The drawn
+     start-up's SLEW node carries a dummy's 25 µm² of diffusion, so SETTLED
+     came back within 0.5 ms, and the overshoot also lifts CELL2 and with
+     it IU, so the timer (IU/4) ran out in 1.1 ms instead of 2.4 ms. PG rose
+     with VREF 25.5 mV high. Timers of 0.66 pF (1.2 ms at ss by hand, review
+     R1 and Q2), 1.35 pF (25.5 mV) and, in scratch, 3.6 pF (0.2 mV, but the
+     first release after power-up moved past 41 ms at ss, beyond the 25 ms
+     that the ramps bench allows) were tried. Fix: MFALL, an NMOS of 0.6 µm
+     on SLEW with its gate on VSS, like the clamp MCLAMP but four times as
+     wide, pulls SET_N low while VREFC falls, so SETTLED holds the release
+     until the overshoot has decayed: 0.50 mV in the same case (scratch,
+     drawn start-up with MFALL added), and the ss switch-off event 2 fell
+     from 19.6 to 9.0 mV.

@@ -17,29 +17,37 @@ Yavari), Section II: a PMOS leaker with zero gate-source voltage feeds,
 through a cascode, a stack of four diode-connected NMOS cells, whose
 threshold differences add to the output. The finger widths of the leaker and
 of the two kinds of cell were chosen by a recorded search so that their
-corner shifts cancel. A five-transistor follower buffers the output. The
-start-up kicks the core and holds power-good low until four levels agree:
-the core runs, the supply has headroom above it, VREFC has stopped rising
-and the buffer has caught up. A resistor ladder and a comparator against the
-buffered reference make the brown-out detector, and the power-good logic
-(rtl/pg_logic.sv, taken through the kit's stock OpenROAD flow) gives PG =
-BOD_OK and not SU_ACTIVE. The core and the start-up are drawn in Magic Tcl
-and simulated from their extracted layouts. A Verilog-A model, fitted from
-block simulations, carries the records too long for transistors.
+corner shifts cancel. A five-transistor follower buffers the output. A
+resistor ladder and three comparators against the buffered reference give
+the brown-out flag BOD_OK and two supply levels, FED_OK (the supply has
+headroom over the core) and REF_OK (VREF is above a fifth of VDD, so the
+core is not dead). The start-up kicks the core and holds power-good low
+until five levels agree (the core runs, both supply levels, VREFC has
+stopped rising, the buffer has caught up) and have held for a blanking time
+that follows the bias current, and a supply that falls faster than it can
+track pulls PG low at once. The power-good logic (rtl/pg_logic.sv, taken
+through the kit's stock OpenROAD flow) gives PG = BOD_OK and not SU_ACTIVE.
+While PG is high, VREF is within 13 mV of its final value through supply
+dips of any depth and length and through power-offs. The core and the
+start-up are drawn in Magic Tcl and simulated from their extracted layouts.
+A Verilog-A model, fitted from block simulations, carries the records too
+long for transistors.
 
 The block diagram shows the signal flow. VDD and VSS reach every block.
 
 ```
                       KICK             VREFC              VREF
-   vref_startup ─────────▶ vref_core ──────▶ vref_buf ─────┬─────▶ bod_cmp (INN)
-     ▲   ▲   │                 │ VBP           ▲           │            ▲ (INP)
-     │   │   │                 └───────────────┴─ bias ────┼──── bod_cmp│
-     │   │   │ SU_ACTIVE                                  5 pF         VDIV
-     │   │   ▼                                          cap_cmim   bod_ladder ◀── HYS = PG
-     │   │ pg_logic ◀── BOD_OK ── bod_cmp (OUT)
-     │   │   └────▶ PG
-     │   └── VREFC (sense)
-     └────── VREF (sense)
+   vref_startup ─────────▶ vref_core ──────▶ vref_buf ─────┬─────▶ bod_cmp ×3 (VREF)
+   ▲ ▲ ▲ ▲   │                 │ VBP           ▲           │            ▲ VDIV, VFED, VLOW
+   │ │ │ │   │                 └───────────────┴─ bias ────┼──── bod_cmp│
+   │ │ │ │   │ SU_ACTIVE                                  5 pF     bod_ladder ◀── HYS = PG
+   │ │ │ │   ▼                                          cap_cmim
+   │ │ │ │ pg_logic ◀── BOD_OK ──────────────────── bod_cmp (VDIV, VREF)
+   │ │ │ │   └────▶ PG ◀── supply-drop clamp (vref_startup)
+   │ │ │ └── FED_OK ─────────────────────────────── bod_cmp (VFED, VREF)
+   │ │ └──── REF_OK ─────────────────────────────── bod_cmp (VREF, VLOW)
+   │ └────── VREFC (sense)
+   └──────── VREF (sense)
 ```
 
 The top cell hairline_vref has four ports.
@@ -49,7 +57,7 @@ The top cell hairline_vref has four ports.
 | VDD  | supply    | 1.08 to 1.32 V |
 | VSS  | supply    | ground |
 | VREF | output    | buffered reference, 0.343 V at tt, into 5 pF cap_cmim |
-| PG   | output    | power-good, high when VDD is above the trip and the reference is valid |
+| PG   | output    | power-good, high when VDD is above the trip and VREF is within 13 mV of its final value |
 
 The datasheet, doc/datasheet.rst, gives every row of the specification
 with its limit, value, corner and source, the supply current of each block
@@ -153,12 +161,12 @@ The drawn blocks' areas are signoff's figures from their LVS runs.
 
 | Block | Area (µm²) | Size (µm) |
 |-------|------------|-----------|
-| vref_core | 37 485 | 719.5 × 52.1 |
-| vref_startup | 8 157 | 167.0 × 48.8 |
+| vref_core | 40 069 | 769.1 × 52.1 |
+| vref_startup | 13 019 | 202.7 × 64.2 |
 | pg_logic (flow's die) | 610 | 23.0 × 26.5 |
 
 The buffer, ladder and comparator are schematics; doc/datasheet.rst,
-section 7, gives their device areas and the whole, at least 49 645 µm².
+section 7, gives their device areas and the whole, at least 57 279 µm².
 
 doc/plots/vref_tc.png shows VREF over 0 to 70 °C at the three corners, and
 doc/plots/layout_vref_core.png and doc/plots/layout_vref_startup.png the
@@ -194,6 +202,7 @@ which lists each open item with its measured value and reason.
 | `make records`      | the model's long records at tt, ss and ff, outside CI, into doc/datasheet.rst |
 | `make split-record` | the current of each block at tt and both temperature ends of every corner, into doc/datasheet.rst |
 | `make review-runs`  | the design-review cases too long for CI, into doc/design_review.rst |
+| `make supply-events`| the 24 supply events at each corner, outside CI, into doc/design_review.rst (section 13) |
 
 .ci/run installs make and Tcl (and the klayout Python module where the
 machine's Python lacks it), checks the machine's tools and runs `make test`.
