@@ -9,12 +9,12 @@ hairline-vref dips: supply dips below the range, settled before and after
 * ---- Parameters --------------------------------------------------------------
 .param    vdip    = 0.3
 .param    dip_ms  = 1
-.param    dip_at  = 25e-3
+.param    dip_at  = 1e-3
 .csparam  tstop   = {dip_at + dip_ms * 1e-3 + 30e-3}
 
 * ---- Supply ------------------------------------------------------------------
-* 10 us edges into and out of the dip
-Vsupply   supply    0         pwl(0 0 10u {vdd} {dip_at} {vdd} {dip_at + 10u} {vdip}
+* From the running state, 10 us edges into and out of the dip
+Vsupply   supply    0         pwl(0 {vdd} {dip_at} {vdd} {dip_at + 10u} {vdip}
 +                             {dip_at + dip_ms * 1e-3} {vdip} {dip_at + dip_ms * 1e-3 + 10u} {vdd})
 Rsupply   supply    vdd       10
 
@@ -24,6 +24,10 @@ xload     vref      0         cap_cmim  w=57.7u   l=57.7u   m=1
 xpgload   pg_sense  pg        vdd       0         sg13g2_inv_1
 Cpgwire   pg        0         5f
 Csense    pg_sense  0         2f
+
+* ---- Operating point ---------------------------------------------------------
+.param    vstart  = {vdd}
+.include running_top.spice
 
 * ---- Options -----------------------------------------------------------------
 * Backward Euler with tight truncation and a charge tolerance that sees fF

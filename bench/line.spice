@@ -10,7 +10,7 @@ hairline-vref line: output over the supply range, whole circuit
 * Settled at each end of the range in turn. A DC sweep of the supply lands in
 * states the circuit never runs in (VREF at 0.16 V at ss), so the two ends are
 * held in one transient, each long after the start-up has released.
-Vsupply   supply    0         pwl(0 0 10u 1.08 28m 1.08 29m 1.32)
+Vsupply   supply    0         pwl(0 0 10u 1.08 38m 1.08 39m 1.32)
 Rsupply   supply    vdd       10
 
 * ---- DUT and loads -----------------------------------------------------------
@@ -31,7 +31,7 @@ Csense    pg_sense  0         2f
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-tran 10u 40m 0 20u
+tran 10u 50m 0 20u
 wrdata line.txt v(vdd) v(vref) v(xdut.su_active)
 .endc
 .end

@@ -388,13 +388,14 @@ proc measure::report_tc {folder} {
     say vmax_v [maximum $vref]
 }
 
-# Output held at 1.08 V (mean of 23 to 28 ms) and at 1.32 V (35 to 40 ms),
-# with the start-up released in both windows.
+# Output held at 1.08 V (mean of 33 to 38 ms) and at 1.32 V (45 to 50 ms),
+# with the start-up released in both windows (the drawn start-up releases
+# at about 24 ms at ss, 0 C).
 proc measure::report_line {folder} {
     load [file join $folder line.txt] time times v(vdd) supply v(vref) vref \
         v(xdut.su_active) active
     set ends {}
-    foreach {t0 t1} {23e-3 28e-3 35e-3 40e-3} {
+    foreach {t0 t1} {33e-3 38e-3 45e-3 50e-3} {
         require_released [window $times $supply $t0 $t1] [window $times $active $t0 $t1]
         lappend ends [list [window_mean $times $supply $t0 $t1] [window_mean $times $vref $t0 $t1]]
     }
@@ -533,8 +534,10 @@ proc measure::report_ramps {folder} {
 }
 
 # Supply dips below the range and back: the output at every PG rise, against
-# its final value. Each rise is printed, so every one is judged.
+# its final value. Each rise is printed, so every one is judged. The run
+# starts from the running state, so the transient fallback is refused.
 proc measure::report_dips {folder} {
+    require_direct_op $folder
     load [file join $folder dips.txt] time times v(vdd) supply v(pg) pg v(vref) vref
     set end [lindex $times end]
     set final [window_mean $times $vref [expr {$end - 2e-3}] $end]

@@ -29,7 +29,7 @@ xload     vref      0         cap_cmim  w=57.7u   l=57.7u   m=1
 .nodeset v(su_active)={vdd}
 .nodeset v(xstartup.run_b)=0       v(xstartup.run)={vdd}       v(xstartup.inject)=0
 .nodeset v(xstartup.slew)=0        v(xstartup.set_n)={vdd}     v(xstartup.set_b)=0
-.nodeset v(xstartup.settled)={vdd} v(xstartup.far_flag)={vdd}  v(xstartup.close)=0
+.nodeset v(xstartup.far_flag)={vdd}  v(xstartup.close)=0
 .nodeset v(xstartup.active_raw)={vdd} v(xstartup.held)={vdd}    v(xstartup.held_b)=0
 .nodeset v(xstartup.timer)=0       v(xstartup.hold)={vdd-0.002} v(xstartup.drop)=0
 .nodeset v(xstartup.ref_hys)={vdd}

@@ -11,8 +11,8 @@
 .nodeset v(vbp)={vdd-0.28}             v(su_active)=0                v(pg)=0
 .nodeset v(xstartup.run_b)=0           v(xstartup.run)={vdd}         v(xstartup.inject)=0
 .nodeset v(xstartup.slew)=0            v(xstartup.set_n)={vdd}       v(xstartup.set_b)=0
-.nodeset v(xstartup.settled)={vdd}     v(xstartup.far_flag)=0        v(xstartup.close)={vdd}
-.nodeset v(xstartup.active_raw)=0      v(xstartup.held)=0            v(xstartup.held_b)={vdd}
+.nodeset v(xstartup.far_flag)=0        v(xstartup.close)={vdd}
+.nodeset v(xstartup.active_raw)=0      v(xstartup.held)=0            v(xstartup.held_b)={vdd} v(xstartup.gate_s)=0 v(xstartup.held_c)={vdd}
 .nodeset v(xstartup.timer)={vdd}       v(xstartup.tim1)={vdd}        v(xstartup.tim2)={vdd}
 .nodeset v(xstartup.tim3)={vdd}        v(xstartup.hold)={vdd-0.002}   v(xstartup.drop)=0
 .nodeset v(xstartup.tail1)={vdd-0.01}  v(xstartup.tail2)={vdd-0.02}  v(xstartup.tail3)={vdd-0.04}

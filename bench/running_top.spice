@@ -16,8 +16,8 @@
 .nodeset v(xdut.su_active)=0          v(pg)={vstart}
 .nodeset v(xdut.xstartup.run_b)=0     v(xdut.xstartup.run)={vstart}      v(xdut.xstartup.inject)=0
 .nodeset v(xdut.xstartup.slew)=0      v(xdut.xstartup.set_n)={vstart}    v(xdut.xstartup.set_b)=0
-.nodeset v(xdut.xstartup.settled)={vstart} v(xdut.xstartup.far_flag)=0   v(xdut.xstartup.close)={vstart}
-.nodeset v(xdut.xstartup.active_raw)=0 v(xdut.xstartup.held)=0         v(xdut.xstartup.held_b)={vstart}
+.nodeset v(xdut.xstartup.far_flag)=0   v(xdut.xstartup.close)={vstart}
+.nodeset v(xdut.xstartup.active_raw)=0 v(xdut.xstartup.held)=0         v(xdut.xstartup.held_b)={vstart} v(xdut.xstartup.gate_s)=0 v(xdut.xstartup.held_c)={vstart}
 .nodeset v(xdut.xstartup.timer)={vstart} v(xdut.xstartup.tim1)={vstart}  v(xdut.xstartup.tim2)={vstart}
 .nodeset v(xdut.xstartup.tim3)={vstart}  v(xdut.xstartup.hold)={vstart-0.002} v(xdut.xstartup.drop)=0
 .nodeset v(xdut.xstartup.ref_hys)={vstart}

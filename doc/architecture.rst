@@ -131,9 +131,14 @@ BOD_OK, PG high implies k_low·VDD < VREF < k·VDD, from 0.23 to 0.29 V up to
 VREF's accuracy, which has no absolute reference in the IP to be checked
 against.
 
-The start-up's five release levels go into one NAND5 (ACTIVE_RAW, high while
-any level fails). Every level is a level, so no state survives a supply
-event except the charge of the timer, which any failing level clears. Apart
+Three of the start-up's levels (RUN, FED_OK and REF_OK) go into one NAND3
+(ACTIVE_RAW, high while any of them fails), which clears the timer. The
+other two, CLOSE and SETTLED, gate the release after the timer without
+clearing it (a NOR of the timer's flag, CLOSE_B and SET_B), so that on a slow
+ramp the buffer's catching up and the core's last approach near the trip
+run alongside the blanking time instead of before it (F52). Every level is
+a level, so no state survives a supply event except the charge of the timer,
+which any of the three clears. Apart
 from the kick, nothing in the start-up draws DC current from VREFC: only
 gates and one sense capacitor touch it.
 
@@ -162,17 +167,14 @@ gates and one sense capacitor touch it.
   the diode, and an equal NMOS mirrors it onto the flag node against a
   reference leaker of two fingers of the core leaker's kind, so the threshold
   scales with the core's own leakage at every corner. An NMOS clamp holds
-  SLEW near VSS while VREFC falls, and a second NMOS four times as wide
-  (MFALL), in parallel with it, pulls the flag node low, so a falling VREFC
-  holds the release as a rising one does. After a deep dip the charge left
-  on the leaker's drain lifts VREFC by up to 100 mV at ss (F51), and the
-  release waits for that overshoot to decay. Once settled, SLEW sits at VSS
-  with no current and CSENSE has no effect on VREFC.
+  SLEW near VSS while VREFC falls. Once settled, SLEW sits at VSS with no
+  current and CSENSE has no effect on VREFC.
 
 The timer is a 1.35 pF cap_cmim (CTIMER) on node TIMER, charged by a stack
 of four unit PMOS on VBP (IU/4) and cleared by an NMOS on ACTIVE_RAW. TIMER
-passes a Schmitt trigger and two inverters to SU_ACTIVE, so SU_ACTIVE falls
-once, after every level has held for
+passes a Schmitt trigger, the NOR with CLOSE_B and SET_B and three
+inverters (the last 1 µm wide, since CLOSE and SETTLED arrive slowly) to
+SU_ACTIVE, so SU_ACTIVE falls once, after the three levels have held for
 
     T_blank = C_TIMER · V_sw / (IU/4)
 
@@ -183,9 +185,10 @@ follows IU, as the core's recovery after a deep dip follows its own leakage
 (an overshoot of VREFC by the charge that a dip leaves on the leaker's drain,
 about 1 ms to fall under 13 mV at ss). BOD_OK does not clear the timer, so a
 slow ramp through the rising trip is not delayed. Once TIMER reaches VDD the
-stack has no VSD and carries no current. An overshoot of VREFC lifts IU
-and so shortens the blanking time, which is why SETTLED also watches VREFC
-fall (F51).
+stack has no VSD and carries no current. After a deep dip at ss the drawn
+core's VREFC overshoots by up to 100 mV, which also lifts IU and so shortens
+the blanking time, and VREF can still be 25 to 40 mV high at the release
+(F51); those events stay open.
 
 The supply-drop clamp holds the supply's last level on node HOLD (a 0.15 pF
 cap_cmim charged through a diode-connected PMOS of 10 µm by 1 µm, which keeps

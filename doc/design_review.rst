@@ -15,7 +15,11 @@ then changed and reviewed once more in the same way (section 4), again after
 the start-up was rebuilt without a latch (section 5), and again after it was
 rebuilt on four level conditions (section 6), where the reviewer also ran
 single devices in ngspice. Section 7 holds the cases found by running the
-first whole circuit. Each finding below
+first whole circuit. Sections 10 and 11 hold the review of the drawn IP and
+the two reviews of the start-up that answers it (a release timer, supply
+levels from the ladder and a supply-drop clamp), section 12 the supply steps
+that leave PG high, section 13 the record of supply events and section 14
+PG at the skewed corners. Each finding below
 names the fix and the bench or run that covers it. A row named here is a
 [[spec]] row of signoff/hairline_vref.toml.
 
@@ -270,7 +274,7 @@ W5   minor    The hold threshold (about 40 mV) falls to   Removed with W1 (40.6 
 9. Review runs outside CI
 -------------------------
 
-Four cases need runs longer than CI can hold, so `make review-runs`
+Five cases need runs longer than CI can hold, so `make review-runs`
 (bench/review_runs.tcl) runs them through signoff sim on the whole circuit
 and writes its results below. Each block names the command that wrote it.
 
@@ -373,6 +377,11 @@ Written by `make review-runs` on commit 7b9746c.
   ss_1p08V_0C, 1 mV/ms       not measured: 27 of 30 samples gave a margin, the smallest 2.72 mV
 
 .. slow-release-end
+
+The four blocks of this section were written before the start-up was
+changed (section 10) and were not run again on the changed start-up. The
+rising trip at ss moved from 0.931 to 0.941 V with it (bench bod on the
+schematics), so R6's holds and M5's two rates still stand to be run.
 
 10. Findings on the start-up with a release timer
 -------------------------------------------------

@@ -544,12 +544,38 @@ F51. PG rose 25 mV off after a deep dip at ss on the drawn start-up
      start-up's SLEW node carries a dummy's 25 µm² of diffusion, so SETTLED
      came back within 0.5 ms, and the overshoot also lifts CELL2 and with
      it IU, so the timer (IU/4) ran out in 1.1 ms instead of 2.4 ms. PG rose
-     with VREF 25.5 mV high. Timers of 0.66 pF (1.2 ms at ss by hand, review
-     R1 and Q2), 1.35 pF (25.5 mV) and, in scratch, 3.6 pF (0.2 mV, but the
-     first release after power-up moved past 41 ms at ss, beyond the 25 ms
-     that the ramps bench allows) were tried. Fix: MFALL, an NMOS of 0.6 µm
-     on SLEW with its gate on VSS, like the clamp MCLAMP but four times as
-     wide, pulls SET_N low while VREFC falls, so SETTLED holds the release
-     until the overshoot has decayed: 0.50 mV in the same case (scratch,
-     drawn start-up with MFALL added), and the ss switch-off event 2 fell
-     from 19.6 to 9.0 mV.
+     with VREF 25.5 mV high. Three attempts were recorded. Timers of
+     0.66 pF (1.2 ms at ss by hand, review R1 and Q2) and 1.35 pF (built:
+     25.5 mV) and, in scratch, 3.6 pF (0.2 mV, but the first release after
+     power-up moved past 41 ms at ss, beyond the 25 ms that the ramps bench
+     allows). Then an NMOS of 0.6 µm on SLEW with its gate on VSS (MFALL),
+     like the clamp MCLAMP but four times as wide, pulled SET_N low while
+     VREFC fell: 0.50 mV in the same case and 9.0 mV in the ss switch-off
+     event 2 (from 19.6), but the events record on commit 4bbfb30 still
+     gave 40.9, 18.1 and 14.7 mV in three ss events, and the CI run of
+     2e36859 released at ss only at 24 ms with one failed attempt at 21 ms
+     (model bench, still drifting at 24 ms). MFALL was taken out again
+     with the change of F52. The cases stay pending (pg_valid_after_dip and
+     vref_error_pg_high_ss). Next: a release that also waits for VREF
+     itself to stop moving after the timer, and less capacitance from the
+     leaker's drain wiring to VDD.
+
+F52. The timer moved PG's rise at ss to 1.02 V on the slow ramp (CI run)
+     In the CI run of 2e36859 the bod bench at ss gave a rising trip of
+     1.025 V and a hysteresis of 130 mV against 60 mV, and 113 mV without
+     MFALL. Cause: at ss the buffer's pair lacks headroom under about
+     0.9 V, so CLOSE asserts only near the trip, and VREFC still creeps up
+     with VDD there, so SETTLED does too, and both cleared the timer: the
+     blanking time (2.4 ms, 48 mV at 20 mV/ms) came after them. With CLOSE
+     alone moved out of the timer's clear the hysteresis was still 102 mV.
+     Fix: CLOSE and SETTLED gate the release after the timer (a NOR of the
+     timer's flag, CLOSE_B and SET_B) and no longer clear it, which RUN,
+     FED_OK and REF_OK still do. Three inverters after that NOR, the last
+     1 µm wide, keep SU_ACTIVE's fall short, since CLOSE and SETTLED arrive
+     slowly: with one, PG rose while SU_ACTIVE was still over half of VDD
+     and the row pg_during_startup read 0.49 at ss. A second Schmitt
+     trigger there in place of the inverters made PG rise and fall twice on
+     the slow ramp at ss, the release's sharp edge setting SETTLED back.
+     With the CLOSE comparator's widening switch on the timer's flag
+     instead of SU_ACTIVE, the release at ss came 12 mV later on the ramp
+     (63 mV of hysteresis).

@@ -15,7 +15,7 @@ set devices {
     {MPAIRV     pmos  2.0   2.0     1   5    MIRROR      VREF        TAIL        TAIL  pair}
     {MPAIRC     pmos  2.0   2.0     1   8    NEAR        VREFC       TAIL        TAIL  pair}
     {MWIDE      pmos  1.0   1.0     1   9    WIDE        VREFC       TAIL        TAIL  wide}
-    {MWIDESW    pmos  0.15  0.13    1   1    NEAR        HELD        WIDE        TAIL  wide}
+    {MWIDESW    pmos  0.15  0.13    1   1    NEAR        SU_ACTIVE   WIDE        TAIL  wide}
     {MTAIL1     pmos  1.0   2.0     1   1    TAIL1       VBP         VDD         VDD   bias}
     {MLOAD1     pmos  1.0   2.0     1   1    LOAD1       VBP         VDD         VDD   bias}
     {MTIM1      pmos  1.0   2.0     1   1    TIM1        VBP         VDD         VDD   bias}
@@ -29,6 +29,7 @@ set devices {
     {MLOAD4     pmos  1.0   2.0     1   1    FAR_FLAG    VBP         LOAD3       VDD   bias}
     {MTIM4      pmos  1.0   2.0     1   1    TIMER       VBP         TIM3        VDD   bias}
     {MCLOSEP    pmos  0.15  0.13    1   1    CLOSE       FAR_FLAG    VDD         VDD   bias}
+    {MCLOSEBP   pmos  0.15  0.13    1   1    CLOSE_B     CLOSE       VDD         VDD   bias}
     {MFARSET    pmos  0.15  0.13    1   1    FAR_FLAG    RUN         VDD         VDD   bias}
     {MMIRROR2   nmos  0.5   50.0    1   1    NEAR        MIRROR      VSS         VSS   mirror}
     {MMIRROR1   nmos  0.5   50.0    1   1    MIRROR      MIRROR      VSS         VSS   mirror}
@@ -44,20 +45,22 @@ set devices {
     {MHOLDD     pmos  10.0  1.0     1   1    HOLD        HOLD        VDD         HOLD  hold}
     {MDROP      pmos  0.15  2.0     1   1    DROP        VDD         HOLD        HOLD  hold}
     {MREFSW     pmos  0.5   0.13    1   1    SET_N       SET_B       REF_HYS     VDD   psettle}
-    {MSETP      pmos  0.15  0.13    1   1    SET_B       SET_N       VDD         VDD   psettle}
-    {MSETP2     pmos  0.15  0.13    1   1    SETTLED     SET_B       VDD         VDD   psettle}
-    {MACTPA     pmos  0.15  0.13    1   1    ACTIVE_RAW  CLOSE       VDD         VDD   prelease}
+    {MSETP      pmos  0.5   0.13    1   1    SET_B       SET_N       VDD         VDD   psettle}
     {MACTPB     pmos  0.15  0.13    1   1    ACTIVE_RAW  RUN         VDD         VDD   prelease}
-    {MACTPC     pmos  0.15  0.13    1   1    ACTIVE_RAW  SETTLED     VDD         VDD   prelease}
     {MACTPD     pmos  0.15  0.13    1   1    ACTIVE_RAW  FED_OK      VDD         VDD   prelease}
     {MACTPE     pmos  0.15  0.13    1   1    ACTIVE_RAW  REF_OK      VDD         VDD   prelease}
     {MTRIGP1    pmos  0.5   0.13    1   1    TRIGP       TIMER       VDD         VDD   prelease}
     {MTRIGP2    pmos  0.5   0.13    1   1    HELD        TIMER       TRIGP       VDD   prelease}
     {MTRIGPF    pmos  0.3   0.13    1   1    TRIGP       HELD        VSS         VDD   prelease}
-    {MSHARP2P   pmos  0.15  0.13    1   1    HELD_B      HELD        VDD         VDD   prelease}
-    {MSHARP4P   pmos  0.15  0.13    1   1    SU_ACTIVE   HELD_B      VDD         VDD   prelease}
-    {MWIDEDUMP  nmos  0.15  0.13    1   1    WIDE        HELD        VSS         VSS   ncomp}
+    {MSHARP2P   pmos  0.15  0.13    1   1    HELD_P      HELD        VDD         VDD   prelease}
+    {MSHARP2Q   pmos  0.15  0.13    1   1    HELD_Q      CLOSE_B     HELD_P      VDD   prelease}
+    {MSHARP2R   pmos  0.15  0.13    1   1    HELD_B      SET_B       HELD_Q      VDD   prelease}
+    {MGATEP     pmos  0.15  0.13    1   1    GATE_S      HELD_B      VDD         VDD   prelease}
+    {MSHARP3P   pmos  0.15  0.13    1   1    HELD_C      GATE_S      VDD         VDD   prelease}
+    {MSHARP4P   pmos  1.0   0.13    1   1    SU_ACTIVE   HELD_C      VDD         VDD   prelease}
+    {MWIDEDUMP  nmos  0.15  0.13    1   1    WIDE        SU_ACTIVE   VSS         VSS   ncomp}
     {MCLOSEN    nmos  0.15  0.13    1   1    CLOSE       FAR_FLAG    VSS         VSS   ncomp}
+    {MCLOSEBN   nmos  0.15  0.13    1   1    CLOSE_B     CLOSE       VSS         VSS   ncomp}
     {MNEARRST   nmos  0.15  0.13    1   1    NEAR        INJECT      MIRROR      VSS   ncomp}
     {MMIRRST    nmos  0.15  0.13    1   1    MIRROR      INJECT      VSS         VSS   ncomp}
     {MRUNDN     nmos  0.15  0.13    1   1    RUN_B       VREFC       VSS         VSS   nrun}
@@ -67,20 +70,20 @@ set devices {
     {MPGCLAMP   nmos  1.0   0.13    1   1    PG          DROP        VSS         VSS   nhold}
     {MDRST      nmos  0.5   0.13    1   1    TIMER       DROP        VSS         VSS   nhold}
     {MCLAMP     nmos  0.15  0.13    1   1    VSS         VSS         SLEW        VSS   nsettle}
-    {MFALL      nmos  0.6   0.13    1   1    SET_N       VSS         SLEW        VSS   nsettle}
-    {MSETN      nmos  0.15  0.13    1   1    SET_B       SET_N       VSS         VSS   nsettle}
-    {MSETN2     nmos  0.15  0.13    1   1    SETTLED     SET_B       VSS         VSS   nsettle}
-    {MACTNA     nmos  0.15  0.13    1   1    ACTIVE_RAW  CLOSE       ACTIVE_MID1 VSS   nrelease}
-    {MACTNB     nmos  0.15  0.13    1   1    ACTIVE_MID1 RUN         ACTIVE_MID2 VSS   nrelease}
-    {MACTNC     nmos  0.15  0.13    1   1    ACTIVE_MID2 SETTLED     ACTIVE_MID3 VSS   nrelease}
-    {MACTND     nmos  0.15  0.13    1   1    ACTIVE_MID3 FED_OK      ACTIVE_MID4 VSS   nrelease}
+    {MSETN      nmos  0.5   0.13    1   1    SET_B       SET_N       VSS         VSS   nsettle}
+    {MACTNB     nmos  0.15  0.13    1   1    ACTIVE_RAW  RUN         ACTIVE_MID2 VSS   nrelease}
+    {MACTND     nmos  0.15  0.13    1   1    ACTIVE_MID2 FED_OK      ACTIVE_MID4 VSS   nrelease}
     {MACTNE     nmos  0.15  0.13    1   1    ACTIVE_MID4 REF_OK      VSS         VSS   nrelease}
     {MTIMRST    nmos  0.15  0.13    1   1    TIMER       ACTIVE_RAW  VSS         VSS   nrelease}
     {MTRIGN1    nmos  0.5   0.13    1   1    TRIGN       TIMER       VSS         VSS   nrelease}
     {MTRIGN2    nmos  0.5   0.13    1   1    HELD        TIMER       TRIGN       VSS   nrelease}
     {MTRIGNF    nmos  0.3   0.13    1   1    TRIGN       HELD        VDD         VSS   nrelease}
     {MSHARP2N   nmos  0.15  0.13    1   1    HELD_B      HELD        VSS         VSS   nrelease}
-    {MSHARP4N   nmos  0.15  0.13    1   1    SU_ACTIVE   HELD_B      VSS         VSS   nrelease}
+    {MSHARP2M   nmos  0.15  0.13    1   1    HELD_B      CLOSE_B     VSS         VSS   nrelease}
+    {MSHARP2S   nmos  0.15  0.13    1   1    HELD_B      SET_B       VSS         VSS   nrelease}
+    {MGATEN     nmos  0.15  0.13    1   1    GATE_S      HELD_B      VSS         VSS   nrelease}
+    {MSHARP3N   nmos  0.15  0.13    1   1    HELD_C      GATE_S      VSS         VSS   nrelease}
+    {MSHARP4N   nmos  1.0   0.13    1   1    SU_ACTIVE   HELD_C      VSS         VSS   nrelease}
 }
 
 # MIM capacitors, width and length in um

@@ -19,7 +19,7 @@ namespace eval bench {
     variable trip_low   0.80
     variable trip_high  1.06
     variable trip_rate  20.0
-    variable su_stop    30e-3
+    variable su_stop    40e-3
 
     # The ladder and comparator see VREF near the trips, so the source that
     # stands for VREF there is set from the fitted model at this supply.

@@ -32,6 +32,14 @@ proc report {bench folder} {
     return [read $channel]
 }
 
+# Write a run log with the given text, for the operating-point checks.
+proc write_log {text} {
+    global scratch
+    set handle [open [file join $scratch run.log] w]
+    puts $handle $text
+    close $handle
+}
+
 # ---- Tables -------------------------------------------------------------------
 
 test table-1 {reads named columns} -body {
@@ -310,6 +318,7 @@ test report-5 {every PG rise after a dip is judged, in time order} -body {
         set pg [expr {$t >= 1e-3 && ($t < 10e-3 || $t >= 11.5e-3) ? $supply : 0.0}]
         lappend rows "$t $supply $pg $vref"
     }
+    write_log "Note: Simulation executed from .control section"
     write_table dips.txt "time v(vdd) v(pg) v(vref)" $rows
     set printed [report dips $scratch]
     lmap value [regexp -all -inline {vref_at_pg_mv = [0-9.e+-]+} $printed] {
@@ -328,6 +337,7 @@ test report-7 {a dip that stays powered counts its PG fall} -body {
         set pg [expr {$t >= 1e-3 && ($t < 10.2e-3 || $t >= 21.6e-3) ? $supply : 0.0}]
         lappend rows "$t $supply $pg $vref"
     }
+    write_log "Note: Simulation executed from .control section"
     write_table dips.txt "time v(vdd) v(pg) v(vref)" $rows
     set printed [report dips $scratch]
     list [regexp -all -inline {fall_edges = [0-9]+} $printed] \
@@ -337,19 +347,13 @@ test report-7 {a dip that stays powered counts its PG fall} -body {
 } -result {{{fall_edges = 1}} {0.0 2.0}}
 
 test report-6 {a dips table without PG fails} -body {
+    write_log "Note: Simulation executed from .control section"
     write_table dips.txt "time v(vdd) v(vref)" {"0 1.2 0.35" "1e-3 1.2 0.35"}
     set code [catch {exec [info nameofexecutable] [file join [file dirname [info script]] .. bench measure.tcl] dips} message]
     list $code [string match "*no column v(pg)*" $message]
 } -result {1 1}
 
 # ---- Running state ------------------------------------------------------------
-
-proc write_log {text} {
-    global scratch
-    set handle [open [file join $scratch run.log] w]
-    puts $handle $text
-    close $handle
-}
 
 test op-1 {a clean log passes, the transient fallback fails} -body {
     write_log "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed"
@@ -391,11 +395,11 @@ test op-4 {running-current band, with the source's sign} -body {
 # with SU_ACTIVE at late_active from 29 ms.
 proc line_table {late_active} {
     set rows {}
-    for {set i 0} {$i <= 400} {incr i} {
+    for {set i 0} {$i <= 500} {incr i} {
         set t [expr {$i * 0.1e-3}]
-        if {$t <= 28e-3} {
+        if {$t <= 38e-3} {
             lappend rows "$t 1.08 0.3500 0.0"
-        } elseif {$t >= 29e-3} {
+        } elseif {$t >= 39e-3} {
             lappend rows "$t 1.32 0.3524 $late_active"
         } else {
             lappend rows "$t 1.20 0.3512 0.0"

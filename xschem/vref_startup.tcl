@@ -24,8 +24,8 @@ set groups {
         {MPAIRV  pmos {2u 2u 1 5}    {MIRROR VREF TAIL TAIL}    "5 units on VREF against 8 on VREFC: releases 13 to 17 mV below VREFC"}
         {MPAIRC  pmos {2u 2u 1 8}    {NEAR VREFC TAIL TAIL}     "4 um2 units for 1.2 mV of offset sigma; well on TAIL, so a supply step reaches VREFC through no gate-to-well capacitance"}
         {MWIDE   pmos {1u 1u 1 9}    {WIDE VREFC TAIL TAIL}      "9 more units of the same W/L once released: re-arms near 40 mV, small gate on VREFC"}
-        {MWIDESW pmos {0.15u 0.13u 1 1} {NEAR HELD WIDE TAIL}     "joins WIDE to NEAR once the timer has released"}
-        {MWIDEDUMP nmos {0.15u 0.13u 1 1} {WIDE HELD VSS VSS}      "WIDE to VSS while held, keeps the tail split"}
+        {MWIDESW pmos {0.15u 0.13u 1 1} {NEAR SU_ACTIVE WIDE TAIL} "joins WIDE to NEAR once released"}
+        {MWIDEDUMP nmos {0.15u 0.13u 1 1} {WIDE SU_ACTIVE VSS VSS} "WIDE to VSS while active, keeps the tail split"}
         {MMIRROR1 nmos {0.5u 50u 1 1} {MIRROR MIRROR VSS VSS}   "W/L 1/100: VGS above 4 UT at ff and 70 C"}
         {MMIRROR2 nmos {0.5u 50u 1 1} {NEAR MIRROR VSS VSS}     ""}
         {MLOAD1  pmos {1u 2u 1 1}    {LOAD1 VBP VDD VDD}        "second stage load, IU/4"}
@@ -35,6 +35,8 @@ set groups {
         {MGAIN   nmos {0.5u 50u 1 1} {FAR_FLAG NEAR VSS VSS}    "same size as the mirror"}
         {MCLOSEP pmos {0.15u 0.13u 1 1} {CLOSE FAR_FLAG VDD VDD} ""}
         {MCLOSEN nmos {0.15u 0.13u 1 1} {CLOSE FAR_FLAG VSS VSS} ""}
+        {MCLOSEBP pmos {0.15u 0.13u 1 1} {CLOSE_B CLOSE VDD VDD} "clean far flag for the release gate"}
+        {MCLOSEBN nmos {0.15u 0.13u 1 1} {CLOSE_B CLOSE VSS VSS} ""}
         {MFARSET pmos {0.15u 0.13u 1 1} {FAR_FLAG RUN VDD VDD}  "reads far until the core runs: starved pair cannot claim near"}
         {MNEARRST nmos {0.15u 0.13u 1 1} {NEAR INJECT MIRROR VSS} "NEAR to the mirror diode until RUN; no VDS once running, so its leakage cannot block release"}
         {MMIRRST nmos {0.15u 0.13u 1 1} {MIRROR INJECT VSS VSS} "mirror diode to VSS until RUN; its leakage can only widen the window"}
@@ -62,25 +64,18 @@ set groups {
         {MSLEWD  nmos {0.15u 40u 1 1} {SLEW SLEW VSS VSS}       "long: rest leakage a fifth of the reference"}
         {MSLEWM  nmos {0.15u 40u 1 1} {SET_N SLEW VSS VSS}      ""}
         {MCLAMP  nmos {0.15u 0.13u 1 1} {VSS VSS SLEW VSS}      "holds SLEW near VSS while VREFC falls"}
-        {MFALL   nmos {0.6u 0.13u 1 1}  {SET_N VSS SLEW VSS}     "four times MCLAMP: a falling VREFC also pulls SET_N low, so an overshoot after a dip holds the release"}
         {MREF    pmos {8u 0.13u 16 1} {SET_N VDD VDD VDD}       "16 fingers of the core leaker's 0.5 um kind, 1/162 of it"}
         {MREFHYS pmos {8u 0.13u 16 1} {REF_HYS VDD VDD VDD}     "doubles the reference once settled: snap and hysteresis"}
         {MREFSW  pmos {0.5u 0.13u 1 1} {SET_N SET_B REF_HYS VDD} ""}
-        {MSETP   pmos {0.15u 0.13u 1 1} {SET_B SET_N VDD VDD}    ""}
-        {MSETN   nmos {0.15u 0.13u 1 1} {SET_B SET_N VSS VSS}    ""}
-        {MSETP2  pmos {0.15u 0.13u 1 1} {SETTLED SET_B VDD VDD}  ""}
-        {MSETN2  nmos {0.15u 0.13u 1 1} {SETTLED SET_B VSS VSS}  ""}
+        {MSETP   pmos {0.5u 0.13u 1 1} {SET_B SET_N VDD VDD}    "0.5 um, not the logic's 0.15 um: SET_N sits under VDD at ss, and this inverter's threshold is the settle threshold"}
+        {MSETN   nmos {0.5u 0.13u 1 1} {SET_B SET_N VSS VSS}    ""}
     }}
-    {"Release, NAND of five levels" {
-        {MACTPA  pmos {0.15u 0.13u 1 1} {ACTIVE_RAW CLOSE VDD VDD}   "logic at 0.15 um: its off-state leakage sets the running current at ff, 70 C (a longer gate leaks more here)"}
-        {MACTPB  pmos {0.15u 0.13u 1 1} {ACTIVE_RAW RUN VDD VDD}     ""}
-        {MACTPC  pmos {0.15u 0.13u 1 1} {ACTIVE_RAW SETTLED VDD VDD} ""}
+    {"Timer clear, NAND of the core's three levels" {
+        {MACTPB  pmos {0.15u 0.13u 1 1} {ACTIVE_RAW RUN VDD VDD}     "logic at 0.15 um: its off-state leakage sets the running current at ff, 70 C (a longer gate leaks more here)"}
         {MACTPD  pmos {0.15u 0.13u 1 1} {ACTIVE_RAW FED_OK VDD VDD}  ""}
         {MACTPE  pmos {0.15u 0.13u 1 1} {ACTIVE_RAW REF_OK VDD VDD}  ""}
-        {MACTNA  nmos {0.15u 0.13u 1 1} {ACTIVE_RAW CLOSE ACTIVE_MID1 VSS}   ""}
-        {MACTNB  nmos {0.15u 0.13u 1 1} {ACTIVE_MID1 RUN ACTIVE_MID2 VSS}    ""}
-        {MACTNC  nmos {0.15u 0.13u 1 1} {ACTIVE_MID2 SETTLED ACTIVE_MID3 VSS} ""}
-        {MACTND  nmos {0.15u 0.13u 1 1} {ACTIVE_MID3 FED_OK ACTIVE_MID4 VSS} ""}
+        {MACTNB  nmos {0.15u 0.13u 1 1} {ACTIVE_RAW RUN ACTIVE_MID2 VSS}     ""}
+        {MACTND  nmos {0.15u 0.13u 1 1} {ACTIVE_MID2 FED_OK ACTIVE_MID4 VSS} ""}
         {MACTNE  nmos {0.15u 0.13u 1 1} {ACTIVE_MID4 REF_OK VSS VSS}  ""}
     }}
     {"Release timer" {
@@ -98,10 +93,18 @@ set groups {
         {MTRIGN1 nmos {0.5u 0.13u 1 1} {TRIGN TIMER VSS VSS}       ""}
         {MTRIGPF pmos {0.3u 0.13u 1 1} {TRIGP HELD VSS VDD}        "feedback pair sets the hysteresis"}
         {MTRIGNF nmos {0.3u 0.13u 1 1} {TRIGN HELD VDD VSS}        ""}
-        {MSHARP2P pmos {0.15u 0.13u 1 1} {HELD_B HELD VDD VDD}      ""}
+        {MSHARP2P pmos {0.15u 0.13u 1 1} {HELD_P HELD VDD VDD}      "NOR of the timer, far and not settled: CLOSE and SETTLED gate the release but do not clear the timer, so on a slow ramp the buffer's and the core's last approach run alongside it"}
+        {MSHARP2Q pmos {0.15u 0.13u 1 1} {HELD_Q CLOSE_B HELD_P VDD} ""}
+        {MSHARP2R pmos {0.15u 0.13u 1 1} {HELD_B SET_B HELD_Q VDD}  ""}
         {MSHARP2N nmos {0.15u 0.13u 1 1} {HELD_B HELD VSS VSS}      ""}
-        {MSHARP4P pmos {0.15u 0.13u 1 1}   {SU_ACTIVE HELD_B VDD VDD} "drives the power-good gate"}
-        {MSHARP4N nmos {0.15u 0.13u 1 1}   {SU_ACTIVE HELD_B VSS VSS} ""}
+        {MSHARP2M nmos {0.15u 0.13u 1 1} {HELD_B CLOSE_B VSS VSS}   ""}
+        {MSHARP2S nmos {0.15u 0.13u 1 1} {HELD_B SET_B VSS VSS}     ""}
+        {MGATEP  pmos {0.15u 0.13u 1 1} {GATE_S HELD_B VDD VDD}    "two stages of gain: CLOSE and SETTLED arrive slowly"}
+        {MGATEN  nmos {0.15u 0.13u 1 1} {GATE_S HELD_B VSS VSS}    ""}
+        {MSHARP3P pmos {0.15u 0.13u 1 1}   {HELD_C GATE_S VDD VDD}  ""}
+        {MSHARP3N nmos {0.15u 0.13u 1 1}   {HELD_C GATE_S VSS VSS}  ""}
+        {MSHARP4P pmos {1u 0.13u 1 1}      {SU_ACTIVE HELD_C VDD VDD} "drives the power-good gate"}
+        {MSHARP4N nmos {1u 0.13u 1 1}      {SU_ACTIVE HELD_C VSS VSS} ""}
     }}
 }
 
