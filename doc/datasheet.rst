@@ -117,57 +117,64 @@ reason for every missed row is in signoff/pending.
 
 .. rows-begin
 
-Figures of the CI run of commit 54812fb (.ci/run on a clean clone, 2026-12-25, 17.6 minutes).
+Figures of the CI run of 360b69f on 2026-12-26.
 
-===================== ================ ============= ====================================== ============== ================
-Row                   Limit            Value (worst) Corner                                 Source         Status
-===================== ================ ============= ====================================== ============== ================
-function_typ          ≥ 0.335, ≤ 0.365 0.34342 V     tt_1p20V_27C                           extracted core met
-function              ≥ 0.3, ≤ 0.42    0.34342 V     tt_1p20V_27C                           extracted core met
-pg_during_startup     ≤ 0.1            0.096044      ss_1p08V_0C                            extracted core met
-pg_final              ≥ 0.9            1             ff_1p32V_70C                           extracted core met
-vref_max              ≤ 0.42           0.36112 V     ff_1p32V_70C                           extracted core met
-current               ≤ 400            254.66 nA     tt_1p20V_27C                           extracted core met
-tc                    ≤ 200            421.51 ppm/C  ss_1p08V_0C                            extracted core missed
-line                  ≤ 3              0.61056 %/V   ss_1p08V_0C                            extracted core met
-psrr_100hz            ≥ 30             41.741 dB     ss_1p08V_0C                            extracted core met
-startup               ≤ 20             6.5936 ms     ss_1p08V_0C vdd=1.08                   extracted core met
-pg_rise               ≥ 0.8, ≤ 1.06    0.90485 V     tt_1p20V_27C                           extracted core met
-pg_hysteresis         ≥ 15, ≤ 60       33.878 mV     ff_1p32V_70C                           extracted core met
-sigma                 ≤ 0.01           0.0046256     tt_1p20V_27C, sigma/mean of 30 samples extracted core met
-phase_margin          ≥ 55             86.516 deg    ff_1p32V_70C                           extracted core met
-psrr_1mhz             ≥ 25             28.293 dB     ff_1p32V_70C                           extracted core met (stretch)
-noise                 ≤ 30             32.445 uV     ss_1p08V_0C                            extracted core missed (stretch)
-model_match           ≤ 1              0.029726 mV   tt_1p20V_27C                           model          met
-logic_bench           ≤ 0              0             tt_1p20V_27C                           Icarus         met
-logic_reset           ≤ 0              0             tt_1p20V_27C                           Icarus         met
-flow_violations       ≤ 0              0             tt_1p20V_27C                           flow           met
-flow_slack_slow       ≥ 0              1.2002 ns     tt_1p20V_27C                           flow           met
-flow_slack_fast       ≥ 0              1.091 ns      tt_1p20V_27C                           flow           met
-ramps_edges           ≥ 1, ≤ 1         1             tt_1p20V_27C ramp_ms=0.03              extracted core met
-ramps_first_edge      ≥ 0.8            0.90499 V     tt_1p20V_27C ramp_ms=30                extracted core met
-pg_valid_reference    ≤ 13             0.48113 mV    tt_1p20V_27C ramp_ms=0.3               extracted core met
-ramps_below_trip      ≤ 0              0             tt_1p20V_27C ramp_ms=0.01 vfinal=0.7   extracted core met
-bod_rise_edges        ≥ 1, ≤ 1         1             tt_1p20V_27C                           extracted core met
-bod_fall_edges        ≥ 1, ≤ 1         1             tt_1p20V_27C                           extracted core met
-bod_logic_rise_edges  ≥ 1, ≤ 1         1             tt_1p20V_27C                           extracted core met
-bod_logic_fall_edges  ≥ 1, ≤ 1         1             tt_1p20V_27C                           extracted core met
-pg_low_below_trip     ≤ 0.5            0.00592       ff_1p32V_70C                           extracted core met
-vref_at_falling_trip  ≤ 1              0.53567 mV    ss_1p08V_0C                            extracted core met
-pg_through_steps      ≥ 0.9            0.99999       ff_1p32V_70C                           extracted core met
-pg_valid_after_dip    ≤ 13             56.722 mV     ss_1p08V_0C dip_ms=10 vdip=0.3         extracted core missed
-pg_back_after_dip     ≥ 0.9            1             ff_1p32V_70C dip_ms=0.01 vdip=0.3      extracted core met
-release_margin        ≥ 0              2.2482 mV     tt_1p20V_27C, 3sigma of 30 samples     extracted core met
-su_mc_pg_rises        ≥ 1, ≤ 1         1             tt_1p20V_27C run_ms=10 sample 1        extracted core met
-su_mc_vref_at_release ≤ 13             0.68811 mV    tt_1p20V_27C run_ms=10 sample 23       extracted core met
-su_mc_startup         ≤ 20             0.077119 ms   tt_1p20V_27C run_ms=10 sample 14       extracted core met
-model_trip_rise       ≥ 0.8, ≤ 1.06    0.90488 V     tt_1p20V_27C                           model          met
-model_hysteresis      ≥ 15, ≤ 60       33.941 mV     ff_1p32V_70C                           model          met
-model_ramp_rise       ≥ -2, ≤ 2        -0.28005 mV   tt_1p20V_27C                           model          met
-model_ramp_fall       ≥ -2, ≤ 2        -0.49186 mV   ss_1p08V_0C                            model          met
-core_vrefc            ≥ 0.3, ≤ 0.42    0.34617 V     tt_1p20V_27C                           extracted      met
-startup_released      ≤ 0.1            1.4573e-06    ff_1p32V_70C                           extracted      met
-===================== ================ ============= ====================================== ============== ================
+======================= ================ ============= ====================================== ============== ================
+Row                     Limit            Value (worst) Corner                                 Source         Status
+======================= ================ ============= ====================================== ============== ================
+function_typ            ≥ 0.335, ≤ 0.365 0.3434 V      tt_1p20V_27C                           extracted core met
+function                ≥ 0.3, ≤ 0.42    0.3434 V      tt_1p20V_27C                           extracted core met
+pg_during_startup       ≤ 0.1            0.081293      ss_1p08V_0C                            extracted core met
+pg_final                ≥ 0.9            1             ff_1p32V_70C                           extracted core met
+vref_max                ≤ 0.42           0.36109 V     ff_1p32V_70C                           extracted core met
+current                 ≤ 400            310.95 nA     tt_1p20V_27C                           extracted core met
+tc                      ≤ 200            416.91 ppm/C  ss_1p08V_0C                            extracted core missed
+line                    ≤ 3              0.18106 %/V   ss_1p08V_0C                            extracted core met
+psrr_100hz              ≥ 30             34.961 dB     ss_1p08V_0C                            extracted core met
+startup                 ≤ 20             4.5239 ms     ss_1p08V_0C vdd=1.08                   extracted core met
+pg_rise                 ≥ 0.8, ≤ 1.06    0.9048 V      tt_1p20V_27C                           extracted core met
+pg_hysteresis           ≥ 15, ≤ 60       56.34 mV      ss_1p08V_0C                            extracted core met
+sigma                   ≤ 0.01           0.004914      tt_1p20V_27C, sigma/mean of 30 samples extracted core met
+phase_margin            ≥ 55             86.662 deg    ff_1p32V_70C                           extracted core met
+psrr_1mhz               ≥ 25             40.676 dB     ff_1p32V_70C                           extracted core met (stretch)
+noise                   ≤ 30             32.49 uV      ss_1p08V_0C                            extracted core missed (stretch)
+model_match             ≤ 1              0.016487 mV   tt_1p20V_27C                           model          met
+logic_bench             ≤ 0              0             tt_1p20V_27C                           Icarus         met
+logic_reset             ≤ 0              0             tt_1p20V_27C                           Icarus         met
+flow_violations         ≤ 0              0             tt_1p20V_27C                           flow           met
+flow_slack_slow         ≥ 0              1.2002 ns     tt_1p20V_27C                           flow           met
+flow_slack_fast         ≥ 0              1.091 ns      tt_1p20V_27C                           flow           met
+ramps_edges             ≥ 1, ≤ 1         1             tt_1p20V_27C ramp_ms=0.03              extracted core met
+ramps_first_edge        ≥ 0.8            0.90492 V     tt_1p20V_27C ramp_ms=30                extracted core met
+pg_valid_reference      ≤ 13             0.99717 mV    ss_1p08V_0C ramp_ms=30                 extracted core met
+ramps_below_trip        ≤ 0              0             tt_1p20V_27C ramp_ms=0.01 vfinal=0.7   extracted core met
+bod_rise_edges          ≥ 1, ≤ 1         1             tt_1p20V_27C                           extracted core met
+bod_fall_edges          ≥ 1, ≤ 1         1             tt_1p20V_27C                           extracted core met
+bod_logic_rise_edges    ≥ 1, ≤ 1         1             tt_1p20V_27C                           extracted core met
+bod_logic_fall_edges    ≥ 1, ≤ 1         1             tt_1p20V_27C                           extracted core met
+pg_low_below_trip       ≤ 0.5            0.0019417     ff_1p32V_70C                           extracted core met
+vref_at_falling_trip    ≤ 1              0.41955 mV    ff_1p32V_70C                           extracted core met
+pg_through_steps        ≥ 0.9            0.99999       ff_1p32V_70C                           extracted core met
+pg_valid_after_dip      ≤ 13             32.252 mV     ss_1p08V_0C dip_ms=10 vdip=0.3         extracted core missed
+pg_back_after_dip       ≥ 0.9            1             ff_1p32V_70C dip_ms=0.01 vdip=0.3      extracted core met
+vref_error_pg_high_tt   ≤ 13             7.7077 mV     tt_1p20V_27C event=1                   extracted core met
+pg_back_after_event_tt  ≥ 0.9            1             tt_1p20V_27C event=1                   extracted core met
+vref_error_pg_high_ss   ≤ 13             42.812 mV     ss_1p08V_0C event=8                    extracted core missed
+pg_back_after_event_ss  ≥ 0.9            1             ss_1p08V_0C event=1                    extracted core met
+vref_error_pg_high_ff   ≤ 13             8.7625 mV     ff_1p32V_70C event=1                   extracted core met
+pg_back_after_event_ff  ≥ 0.9            1             ff_1p32V_70C event=1                   extracted core met
+release_margin          ≥ 0              4.5395 mV     tt_1p20V_27C, 3sigma of 30 samples     extracted core met
+su_mc_pg_rises          ≥ 1, ≤ 1         1             tt_1p20V_27C run_ms=10 sample 1        extracted core met
+su_mc_vref_at_release   ≤ 13             0.39938 mV    tt_1p20V_27C run_ms=10 sample 26       extracted core met
+su_mc_startup           ≤ 20             0.097229 ms   tt_1p20V_27C run_ms=10 sample 26       extracted core met
+model_trip_rise         ≥ 0.8, ≤ 1.06    0.90492 V     tt_1p20V_27C                           model          met
+model_hysteresis        ≥ 15, ≤ 60       33.941 mV     ff_1p32V_70C                           model          met
+model_ramp_rise         ≥ -2, ≤ 2        -0.071655 mV  ss_1p08V_0C                            model          met
+model_ramp_fall         ≥ -2, ≤ 2        -0.26959 mV   ss_1p08V_0C                            model          met
+startup_running_current ≤ 1.6            1.5835        ff_1p32V_70C                           extracted core met
+core_vrefc              ≥ 0.3, ≤ 0.42    -             -                                      extracted      not measured
+startup_released        ≤ 0.1            1.4574e-06    ff_1p32V_70C                           extracted      met
+======================= ================ ============= ====================================== ============== ================
 
 .. rows-end
 

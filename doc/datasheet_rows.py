@@ -74,7 +74,9 @@ def run_table(path):
     for line in lines[2:]:
         if not line.startswith("|"):
             continue
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        # a "|" inside a cell is written escaped, as "\|"
+        cells = [cell.strip().replace("\\|", "|")
+                 for cell in re.split(r"(?<!\\)\|", line.strip().strip("|"))]
         if len(cells) != len(header):
             fail(f"{path}: a row has {len(cells)} cells, expected {len(header)}")
         rows.append(dict(zip(header, cells)))

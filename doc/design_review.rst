@@ -396,7 +396,7 @@ No.  Severity Failing case                                Fix                   
 D1   serious  PG high while VREF is far off: 56.7 mV at   Release timer, supply levels from the       rows vref_error_pg_high_tt, _ss, _ff (six
               ss after 10 ms at 0.3 V; a dip from 1.32 to ladder, supply-drop clamp, comparator well  worst events of each corner), make
               0.92 V at ss moved VREF by -17.7/+16.8 mV   on its tail, core gates tied to VDD,        supply-events (24 events at each corner,
-              with PG high; a short power-off gave a      SETTLED also on a falling VREFC (F51)       section 13), rows pg_valid_after_dip and
+              with PG high; a short power-off gave a      CLOSE and SETTLED after the timer (F52)     section 13), rows pg_valid_after_dip and
               30 µs PG pulse with VREF 75 mV low at tt                                                pg_through_steps
 D2   serious  The start-up never switches itself off:     FED removed (its level comes from the       row startup_running_current (bench split,
               FED_N sits 0.22 to 0.26 V under VDD, 13 nA  ladder); logic at 0.15 µm; every flag at   every corner, at most 1.6 times IU/2)
@@ -419,7 +419,7 @@ what that review found and what changed.
 ==== ======== =========================================== =========================================== ==========================================
 No.  Severity Failing case                                Fix                                         Covered by
 ==== ======== =========================================== =========================================== ==========================================
-R1   serious  At ss a 0.3 V dip for 10 ms returns with    Timer cleared by the core's levels only,    row vref_error_pg_high (events 5 to 8 at
+R1   serious  At ss a 0.3 V dip for 10 ms returns with    Timer cleared by RUN, FED_OK and REF_OK     row vref_error_pg_high (events 5 to 8 at
               VREFC overshooting by 28 mV, about 1 ms to  sized for 1.3 ms at ss (0.66 pF); the       ss, make supply-events); rows pg_rise and
               fall under 13 mV; a 0.37 ms timer releases  headroom level FED_OK from a ladder tap     pg_hysteresis; make review-runs (rate)
               at about 21 mV. A longer timer cleared by   (VDD over 0.76 to 0.82 V at every corner)

@@ -75,94 +75,100 @@ Every row of the specification and the project's own rows are listed
 below with their limit, the worst value over the corners where the row
 applies, and the corner that gave it. The corners are tt at 1.2 V and 27 °C,
 ss at 1.08 V and 0 °C, and ff at 1.32 V and 70 °C. Every figure is from
-the run of .ci/run on a clean clone of commit 54812fb on 2026-12-25
-(`make test`, 17.6 minutes on 8 cores), with the core and the start-up
+the run of .ci/run on a clean clone of commit 360b69f on 2026-12-26
+(`make test`, 35 minutes on 8 cores; it exited 1 on the drawn core alone at
+ss, listed on signoff/pending below), with the core and the start-up
 simulated from their merged extracted layouts and the other blocks as
 schematics. The two block-alone rows are from the same run's vref_core and
 vref_startup configurations. doc/datasheet.rst, section 5, gives every row
-with its source.
-The reason for each pending row is in signoff/pending.
+with its source. The reason for each pending row is in signoff/pending.
 
 | Row | Limit | Worst value | Corner | Status |
 |-----|-------|-------------|--------|--------|
 | function_typ | 0.335 to 0.365 V | 0.3434 V | tt | met |
 | function | 0.30 to 0.42 V | 0.3434 to 0.3538 V | tt, ff | met |
 | vref_max | ≤ 0.42 V | 0.361 V | ff | met |
-| current | ≤ 400 nA | 254.7 nA | tt | met |
-| tc | ≤ 200 ppm/°C | 422 ppm/°C (192 at tt, 296 at ff) | ss | pending |
-| line | ≤ 3 %/V | 0.61 %/V | ss | met |
-| psrr_100hz | ≥ 30 dB | 41.7 dB (68.4 at tt, 65.4 at ff) | ss | met |
-| startup | ≤ 20 ms | 6.6 ms | ss | met |
-| pg_during_startup | ≤ 0.1 of VDD | 0.096 | ss | met |
+| current | ≤ 400 nA | 311.0 nA | tt | met |
+| tc | ≤ 200 ppm/°C | 417 ppm/°C (193 at tt, 295 at ff) | ss | pending (out of reach untrimmed) |
+| line | ≤ 3 %/V | 0.18 %/V | ss | met |
+| psrr_100hz | ≥ 30 dB | 35.0 dB (69.0 at tt, 65.5 at ff) | ss | met |
+| startup | ≤ 20 ms | 4.5 ms | ss | met |
+| pg_during_startup | ≤ 0.1 of VDD | 0.081 | ss | met |
 | pg_final | ≥ 0.9 of VDD | 1.00 | all | met |
-| pg_rise | 0.80 to 1.06 V | 0.905 to 0.931 V | tt, ss | met |
-| pg_hysteresis | 15 to 60 mV | 33.9 to 38.5 mV | ff, ss | met |
-| sigma | ≤ 1 % | 0.46 % (30 samples) | tt | met |
-| phase_margin | ≥ 55° | 86.5° | ff | met |
-| psrr_1mhz (stretch) | ≥ 25 dB | 28.3 dB | ff | met |
-| noise (stretch) | ≤ 30 µV | 32.4 µV (24.4 at tt and ff) | ss | not met |
-| model_match | ≤ 1 mV | 0.030 mV (0 to 70 °C, Verilog-A model against the whole circuit) | tt | met |
+| pg_rise | 0.80 to 1.06 V | 0.905 to 0.951 V | tt, ss | met |
+| pg_hysteresis | 15 to 60 mV | 33.9 to 56.3 mV | ff, ss | met |
+| sigma | ≤ 1 % | 0.49 % (30 samples) | tt | met |
+| phase_margin | ≥ 55° | 86.7° | ff | met |
+| psrr_1mhz (stretch) | ≥ 25 dB | 40.7 dB | ff | met |
+| noise (stretch) | ≤ 30 µV | 32.5 µV (24.5 at tt) | ss | not met |
+| model_match | ≤ 1 mV | 0.016 mV (0 to 70 °C, Verilog-A model against the whole circuit) | tt | met |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs (Icarus) | tt | met |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0, ≥ 0 ns | 0 violations, 1.200 ns slow, 1.091 ns fast (5 % derate) | tt | met |
+| vref_error_pg_high_tt, _ff (own) | ≤ 13 mV | 7.71 mV at tt, 8.76 mV at ff (six worst supply events each) | tt, ff | met |
+| vref_error_pg_high_ss (own) | ≤ 13 mV | 42.8 mV (0.3 V for 10 ms), 18.0 mV (0 V for 10 µs), 14.6 mV (switched off for 10 µs) | ss | pending |
+| pg_back_after_event (own) | ≥ 0.9 of VDD | 1.00 | all | met |
+| startup_running_current (own) | ≤ 1.6 × IU/2 | 1.58 (1.03 at ss) | ff | met |
 | ramps_edges (own) | exactly 1 | 1 on every ramp | all | met |
 | ramps_first_edge (own) | ≥ 0.80 V | 0.905 V | tt | met |
-| pg_valid_reference (own) | ≤ 13 mV | 0.48 mV | tt | met |
+| pg_valid_reference (own) | ≤ 13 mV | 1.00 mV | ss | met |
 | ramps_below_trip (own) | 0 rises | 0 | all | met |
 | bod_rise_edges, bod_fall_edges (own) | exactly 1 | 1 | all | met |
 | bod_logic_rise_edges, bod_logic_fall_edges (own) | exactly 1 | 1 | all | met |
-| pg_low_below_trip (own) | ≤ 0.5 of VDD | 0.0059 | ff | met |
-| vref_at_falling_trip (own) | ≤ 1 mV | 0.54 mV | ss | met |
+| pg_low_below_trip (own) | ≤ 0.5 of VDD | 0.0019 | ff | met |
+| vref_at_falling_trip (own) | ≤ 1 mV | 0.42 mV | ff | met |
 | pg_through_steps (own) | ≥ 0.9 of VDD | 0.99999 | all | met |
-| pg_valid_after_dip (own) | ≤ 13 mV | 56.7 mV (29.3 at tt, 1.9 at ff) | ss | pending |
+| pg_valid_after_dip (own) | ≤ 13 mV | 32.3 mV at ss (0.3 V for 10 ms); 9.1 mV or less elsewhere | ss | pending |
 | pg_back_after_dip (own) | ≥ 0.9 of VDD | 1.00 | all | met |
-| release_margin (own) | mean less 3σ ≥ 0 mV | 2.2 mV (30 samples) | tt | met |
+| release_margin (own) | mean less 3σ ≥ 0 mV | 4.5 mV (30 samples) | tt | met |
 | su_mc_pg_rises (own) | exactly 1 | 1 in each of 30 samples | tt | met |
-| su_mc_vref_at_release (own) | ≤ 13 mV | 0.69 mV (30 samples) | tt | met |
-| su_mc_startup (own) | ≤ 20 ms | 0.077 ms (30 samples) | tt | met |
+| su_mc_vref_at_release (own) | ≤ 13 mV | 0.40 mV (30 samples) | tt | met |
+| su_mc_startup (own) | ≤ 20 ms | 0.097 ms (30 samples) | tt | met |
 | model_trip_rise (own) | 0.80 to 1.06 V | 0.905 to 0.931 V (model, fitted from the blocks) | tt, ff | met |
 | model_hysteresis (own) | 15 to 60 mV | 33.9 to 35.0 mV (model) | ff, ss | met |
-| model_ramp_rise, model_ramp_fall (own) | ±2 mV | -0.28 to 0.10 mV at tt and ff, -0.49 mV at ss (model alone, slow ramp) | ss | met |
-| vref_core: core_vrefc (own, drawn core alone) | 0.30 to 0.42 V | 0.346 to 0.357 V | all | met |
-| vref_startup: startup_released (own, drawn start-up alone) | ≤ 0.1 of VDD | 1.4e-6 | ff | met |
+| model_ramp_rise, model_ramp_fall (own) | ±2 mV | -0.27 to 0.12 mV (model alone, slow ramp) | ss | met |
+| vref_core: core_vrefc (own, drawn core alone) | 0.30 to 0.42 V | 0.346 V at tt, 0.355 V at ff; no operating point at ss | tt, ff | pending at ss |
+| vref_startup: startup_released (own, drawn start-up alone) | ≤ 0.1 of VDD | 1.5e-6 | ff | met |
+| pg_low_skewed (own crossing row, sf and fs) | ≤ 0.1 of VDD | 0.0004 at sf (VREF 0.766 V), 2e-6 at fs (VREF 0.050 V) | sf, fs | met (make review-runs, 2953cb1) |
 
-The temperature coefficient at ss and ff is the one binding row still open,
-and it is out of reach untrimmed. The leaker's own gate current into its
-drain bends the output at the cold end (doc/failures.rst, F20), and three
-recorded attempts, one of them the stack search over 12 leaker kinds, 24
-cell kinds and two to six cells at tt, ss and ff, did not bring it under
-200 ppm/°C at ss and ff (F22). The specification leaves trim of the TC to later work. The
-project's row pg_valid_after_dip is open at tt and ss after three recorded
-attempts (F40): on a fast return from a dip the cascode leaves triode, the
-charge on the leaker's drain overshoots VREFC, and PG rises while VREF
-follows it back down.
+PG now means that VREF is within 13 mV of its final value at every instant
+while PG is high, through supply dips of any depth and length and through
+power-offs (doc/design_review.rst, sections 10 to 13). This holds at tt and
+ff for every one of the 24 supply events of the record. At ss it fails
+after the deepest dips: the drawn core's VREFC overshoots by up to 100 mV
+after a dip to 0.3 V or 0 V, the overshoot also speeds the blanking timer,
+and PG rises while VREF is still high (doc/failures.rst, F51). Three
+recorded attempts did not close it, and the rows stay pending. The
+temperature coefficient at ss and ff is out of reach untrimmed (F22), as
+the locked limits now record.
 
 ## 3. Current and area
 
-The supply current of each block at tt, 1.2 V, 27 °C comes from a 25 ms
+The supply current of each block at tt, 1.2 V, 27 °C comes from a 40 ms
 transient of the whole circuit, each block fed through its own ammeter and
-averaged over 20 to 25 ms (`make split-record`, bench split, on commit
-20e6f70). doc/datasheet.rst, section 6, gives the same split at both
+averaged over 35 to 40 ms (`make split-record`, bench split, on commit
+0ab6e9d, whose start-up differs from the final one only in its release
+logic). doc/datasheet.rst, section 6, gives the same split at both
 temperature ends of every corner.
 
 | Block | Current (nA) |
 |-------|--------------|
 | vref_core    | 37.7 |
-| vref_startup | 18.1 |
-| vref_buf     | 102.2 |
-| bod_cmp      | 34.9 |
+| vref_startup | 4.5 |
+| vref_buf     | 102 |
+| bod_cmp (three instances) | 105 |
 | bod_ladder   | 61.4 |
-| pg_logic     | 0.22 |
-| Total        | 254.7 |
+| pg_logic     | 0.25 |
+| Total        | 311 |
 
 The bias currents follow the leakage, so the supply current grows with
-temperature and at ff, to 3.26 µA at ff and 70 °C.
+temperature and at ff, to 3.49 µA at ff and 70 °C.
 
 The drawn blocks' areas are signoff's figures from their LVS runs.
 
 | Block | Area (µm²) | Size (µm) |
 |-------|------------|-----------|
 | vref_core | 40 069 | 769.1 × 52.1 |
-| vref_startup | 13 019 | 202.7 × 64.2 |
+| vref_startup | see below | 215.2 × 65.4 |
 | pg_logic (flow's die) | 610 | 23.0 × 26.5 |
 
 The buffer, ladder and comparator are schematics; doc/datasheet.rst,
