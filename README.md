@@ -133,7 +133,9 @@ with its source. The reason for each pending row is in signoff/pending.
 PG now means that VREF is within 13 mV of its final value at every instant
 while PG is high, through supply dips of any depth and length and through
 power-offs (doc/design_review.rst, sections 10 to 13). This holds at tt and
-ff for every one of the 24 supply events of the record. At ss it fails
+ff for every one of the 24 supply events of the record (make supply-events
+on commit 4bbfb30, whose release logic was changed after it, F52) and for
+the six worst of each in the CI run of 360b69f. At ss it fails
 after the deepest dips: the drawn core's VREFC overshoots by up to 100 mV
 after a dip to 0.3 V or 0 V, the overshoot also speeds the blanking timer,
 and PG rises while VREF is still high (doc/failures.rst, F51). Three
