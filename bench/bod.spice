@@ -8,7 +8,9 @@ hairline-vref bod: power-good trips on a slow supply ramp up and down
 
 * ---- Parameters --------------------------------------------------------------
 * At 20 mV/ms (66 ms each way) the comparator's delay adds under a millivolt
-* to each trip; the rate record runs it slower as well.
+* to BOD_OK's trips. At ss PG's rise also waits for the start-up's release,
+* which lifts PG's rising trip by about 23 mV over BOD_OK's; the rate record
+* runs the ramp slower as well.
 .param    ramp_ms = 66
 .csparam  tstop   = {2 * ramp_ms * 1e-3}
 

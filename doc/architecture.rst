@@ -111,9 +111,11 @@ pg_logic      BOD_OK SU_ACTIVE PG VDD VSS               PG = BOD_OK and not SU_A
                                                         netlist (one sg13g2_nor2b_2)
 ============= ========================================= ==========================================
 
-PG high means that VREF is within 13 mV (the hysteresis referred to VREF) of
-its final value at every instant while PG is high, through supply dips of any
-depth and length and through power-offs. The comparators read VREF against
+At tt and ff, PG high means that VREF is within 13 mV (the hysteresis
+referred to VREF) of its final value at every instant while PG is high,
+through supply dips of any depth and length and through power-offs. At ss,
+after a dip to 0.3 V or below or a brief power-off, VREF can be up to 43 mV
+off while PG is high (row vref_error_pg_high_ss, pending). The comparators read VREF against
 fractions of VDD, and the start-up reads VREF against VREFC, so none of them
 can see a reference that a supply event has moved together with its core.
 The start-up therefore releases only after its levels have held without a
@@ -180,15 +182,16 @@ SU_ACTIVE, so SU_ACTIVE falls once, after the three levels have held for
 
 with V_sw the trigger's rising threshold, about 0.6 of VDD: about 2.4 ms at
 ss and 0 °C, 0.46 ms at tt and 64 µs at ff and 70 °C, twice the core's own
-recovery. The blanking time
-follows IU, as the core's recovery after a deep dip follows its own leakage
+recovery. At ss the release waits for SETTLED, VREFC's last approach, long
+after T_blank (datasheet section 5 gives PG's rise after a 10 µs ramp at
+each corner). The blanking time follows IU, as the core's recovery after a deep dip follows its own leakage
 (an overshoot of VREFC by the charge that a dip leaves on the leaker's drain,
 about 1 ms to fall under 13 mV at ss). BOD_OK does not clear the timer, so a
 slow ramp through the rising trip is not delayed. Once TIMER reaches VDD the
 stack has no VSD and carries no current. After a deep dip at ss the drawn
 core's VREFC overshoots by up to 100 mV, which also lifts IU and so shortens
-the blanking time, and VREF can still be 25 to 40 mV high at the release
-(F51); those events stay open.
+the blanking time, and VREF can still be high at the release (F51); those
+events stay open.
 
 The supply-drop clamp holds the supply's last level on node HOLD (a 0.15 pF
 cap_cmim charged through a diode-connected PMOS of 10 µm by 1 µm, which keeps
@@ -255,9 +258,14 @@ Process spread, untrimmed     0.30 to 0.42 V at every      function, vref_max,
 
 The power-good trip follows VREF divided by the ladder ratio k = 35/93, so the
 rising trip is (VREF - 3 mV)/k, with the comparator's systematic offset of
-3 mV taken out. The falling trip uses k_hys = 35/90. The bod bench gives
-rising trips of 0.905, 0.931 and 0.930 V and hysteresis of 34.1, 38.5 and
-33.9 mV at tt, ss and ff. One unit moves both trips by about 10 mV.
+3 mV taken out. The falling trip uses k_hys = 35/90. The ladder and the
+comparator alone trip at 0.905, 0.928 and 0.931 V rising with hysteresis of
+34.2, 35.0 and 33.9 mV at tt, ss and ff (the model's fit, datasheet section
+8). On the bod bench's 20 mV/ms ramp of the whole circuit (CI run of
+360b69f) PG rises between 0.905 V (tt) and 0.951 V (ss), with hysteresis
+from 33.9 mV (ff) to 56.3 mV (ss). At ss PG's rise waits for the start-up's
+release, which comes after BOD_OK has risen, so 0.951 V and 56.3 mV
+include that delay. One unit moves both trips by about 10 mV.
 
 Start-up must bring VREF within 1 % in 20 ms at every corner. At ss and 0 °C
 the core's leakage current is about 0.3 nA, and the kick charges VREFC to

@@ -10,7 +10,7 @@ hairline-vref datasheet
 
 hairline-vref is a nanowatt voltage reference for the always-on domain of an
 IHP SG13G2 accelerator. It delivers a buffered 0.343 V (typical) into a 5 pF
-cap_cmim load and a brown-out power-good flag, draws 255 nA at 1.2 V and
+cap_cmim load and a brown-out power-good flag, draws 311 nA at 1.2 V and
 27 °C, and works from 1.08 to 1.32 V and 0 to 70 °C on sg13_lv devices only.
 The output is untrimmed.
 
@@ -27,8 +27,10 @@ hold, VREFC has stopped rising and the buffer has caught up, and then for a
 blanking time that follows the bias current; any of these failing restarts
 it. A fast fall of the supply pulls PG low at once. The power-good logic
 gives PG = BOD_OK and not SU_ACTIVE, with PG also switching the ladder's
-hysteresis. While PG is high, VREF is within 13 mV of its final value,
-through supply dips of any depth and length and through power-offs.
+hysteresis. At tt and ff, while PG is high, VREF is within 13 mV of its
+final value, through supply dips of any depth and length and through
+power-offs. At ss, after a dip to 0.3 V or below or a brief power-off, VREF
+can be up to 43 mV off while PG is high (row vref_error_pg_high_ss).
 
 2. Block diagram
 ----------------
@@ -84,7 +86,9 @@ VDD  supply    1.08 to 1.32 V
 VSS  supply    ground, the only substrate tie
 VREF output    buffered reference, 0.343 V at tt, into 5 pF cap_cmim (outside the IP)
 PG   output    power-good, high when VDD is above the trip and VREF is within 13 mV
-               of its final value
+               of its final value at tt and ff; at ss VREF can be up to 43 mV off
+               after a dip to 0.3 V or below or a brief power-off (row
+               vref_error_pg_high_ss)
 ==== ========= ===================================================================
 
 4. Operating conditions
@@ -177,6 +181,16 @@ startup_released        ≤ 0.1            1.4574e-06    ff_1p32V_70C           
 ======================= ================ ============= ====================================== ============== ================
 
 .. rows-end
+
+The sigma row names the schematic. On the schematic, 30 fixed-seed samples at
+tt give 0.73 % (doc/error_budget.rst, section 4), and that is the row's
+figure; the table's 0.49 % is the whole circuit with the extracted core.
+
+At ss, PG's rise on the bod bench's 20 mV/ms ramp waits for the start-up's
+release, so PG's rising trip there (0.951 V, the highest of the run; the
+table gives the lowest, at tt) and its hysteresis of 56.3 mV include that
+delay. The comparator's own trip and hysteresis at ss are 0.928 V and
+35.0 mV (ladder and comparator alone, section 8).
 
 6. Supply current
 -----------------

@@ -177,13 +177,18 @@ The table carries each entry of the output error in millivolts at the tt
 output of 0.343 V, with the figure that a run gave. Every figure is from
 signoff sim of the bench named on 2026-12-25, with the core and the start-up
 simulated from their merged extractions (the release margins at tt, ss and ff
-from the start-up with its comparator reset, F40).
+from the start-up with its comparator reset, F40), unless the entry names
+another run. The sigma row names the schematic, so its entry leads with the
+schematic's figure.
 
 ============================= ==================== ========================== ====================
 Entry                         Budget               Figure (run)               Row it serves
 ============================= ==================== ========================== ====================
-Core and buffer mismatch      3.4 mV (1 %)         1.6 mV sigma, 0.46 %       sigma
-                                                   (mismatch, 30 samples)
+Core and buffer mismatch      3.4 mV (1 %)         2.5 mV sigma, 0.73 % on    sigma
+                                                   the schematic (section 4,
+                                                   30 samples); 0.49 % with
+                                                   the extracted core (CI
+                                                   run of 360b69f)
 Buffer offset, systematic     in the trim          -2.8 mV at tt (operating   function_typ
                                                    point)
 Temperature drift, box        4.8 mV (200 ppm/°C)  4.6 mV at tt, 10.4 mV at   tc

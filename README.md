@@ -27,8 +27,10 @@ stopped rising, the buffer has caught up) and have held for a blanking time
 that follows the bias current, and a supply that falls faster than it can
 track pulls PG low at once. The power-good logic (rtl/pg_logic.sv, taken
 through the kit's stock OpenROAD flow) gives PG = BOD_OK and not SU_ACTIVE.
-While PG is high, VREF is within 13 mV of its final value through supply
-dips of any depth and length and through power-offs. The core and the
+At tt and ff, while PG is high, VREF is within 13 mV of its final value
+through supply dips of any depth and length and through power-offs. At ss,
+after a dip to 0.3 V or below or a brief power-off, VREF can be up to 43 mV
+off while PG is high (row vref_error_pg_high_ss). The core and the
 start-up are drawn in Magic Tcl and simulated from their extracted layouts.
 A Verilog-A model, fitted from block simulations, carries the records too
 long for transistors.
@@ -57,7 +59,7 @@ The top cell hairline_vref has four ports.
 | VDD  | supply    | 1.08 to 1.32 V |
 | VSS  | supply    | ground |
 | VREF | output    | buffered reference, 0.343 V at tt, into 5 pF cap_cmim |
-| PG   | output    | power-good, high when VDD is above the trip and VREF is within 13 mV of its final value |
+| PG   | output    | power-good, high when VDD is above the trip and VREF is within 13 mV of its final value at tt and ff; at ss up to 43 mV off after a dip to 0.3 V or below or a brief power-off (row vref_error_pg_high_ss) |
 
 The datasheet, doc/datasheet.rst, gives every row of the specification
 with its limit, value, corner and source, the supply current of each block
@@ -95,9 +97,9 @@ with its source. The reason for each pending row is in signoff/pending.
 | startup | ≤ 20 ms | 4.5 ms | ss | met |
 | pg_during_startup | ≤ 0.1 of VDD | 0.081 | ss | met |
 | pg_final | ≥ 0.9 of VDD | 1.00 | all | met |
-| pg_rise | 0.80 to 1.06 V | 0.905 to 0.951 V | tt, ss | met |
-| pg_hysteresis | 15 to 60 mV | 33.9 to 56.3 mV | ff, ss | met |
-| sigma | ≤ 1 % | 0.49 % (30 samples) | tt | met |
+| pg_rise | 0.80 to 1.06 V | 0.905 to 0.951 V (at ss PG waits for the start-up's release; the comparator trips at 0.928 V) | tt, ss | met |
+| pg_hysteresis | 15 to 60 mV | 33.9 to 56.3 mV (at ss the release delay included; the comparator's own 35.0 mV) | ff, ss | met |
+| sigma | ≤ 1 % | 0.73 % on the schematic (30 samples, doc/error_budget.rst section 4); 0.49 % with the extracted core (30 samples) | tt | met |
 | phase_margin | ≥ 55° | 86.7° | ff | met |
 | psrr_1mhz (stretch) | ≥ 25 dB | 40.7 dB | ff | met |
 | noise (stretch) | ≤ 30 µV | 32.5 µV (24.5 at tt) | ss | not met |
@@ -130,18 +132,18 @@ with its source. The reason for each pending row is in signoff/pending.
 | vref_startup: startup_released (own, drawn start-up alone) | ≤ 0.1 of VDD | 1.5e-6 | ff | met |
 | pg_low_skewed (own crossing row, sf and fs) | ≤ 0.1 of VDD | 0.0004 at sf (VREF 0.766 V), 2e-6 at fs (VREF 0.050 V) | sf, fs | met (make review-runs, 2953cb1) |
 
-PG now means that VREF is within 13 mV of its final value at every instant
-while PG is high, through supply dips of any depth and length and through
-power-offs (doc/design_review.rst, sections 10 to 13). This holds at tt and
-ff for every one of the 24 supply events of the record (make supply-events
-on commit 4bbfb30, whose release logic was changed after it, F52) and for
-the six worst of each in the CI run of 360b69f. At ss it fails
-after the deepest dips: the drawn core's VREFC overshoots by up to 100 mV
-after a dip to 0.3 V or 0 V, the overshoot also speeds the blanking timer,
-and PG rises while VREF is still high (doc/failures.rst, F51). Three
-recorded attempts did not close it, and the rows stay pending. The
-temperature coefficient at ss and ff is out of reach untrimmed (F22), as
-the locked limits now record.
+At tt and ff PG means that VREF is within 13 mV of its final value at every
+instant while PG is high, through supply dips of any depth and length and
+through power-offs (doc/design_review.rst, sections 10 to 13). This held for
+every one of the 24 supply events of the record (make supply-events on
+commit 4bbfb30, whose release logic was changed after it, F52) and for the
+six worst of each in the CI run of 360b69f. At ss it fails after the deepest
+dips, with VREF up to 43 mV off while PG is high: the drawn core's VREFC
+overshoots by up to 100 mV after a dip to 0.3 V or 0 V, the overshoot also
+speeds the blanking timer, and PG rises while VREF is still high
+(doc/failures.rst, F51). Three recorded attempts did not close it, and the
+rows stay pending. The temperature coefficient at ss and ff is out of reach
+untrimmed (F22), as the locked limits now record.
 
 ## 3. Current and area
 
