@@ -111,16 +111,16 @@ pg_logic      BOD_OK SU_ACTIVE PG VDD VSS               PG = BOD_OK and not SU_A
                                                         netlist (one sg13g2_nor2b_2)
 ============= ========================================= ==========================================
 
-At tt and ff, PG high means that VREF is within 13 mV (the hysteresis
-referred to VREF) of its final value at every instant while PG is high,
-through supply dips of any depth and length and through power-offs. At ss,
-after a dip to 0.3 V or below or a brief power-off, VREF can be up to 43 mV
-off while PG is high (row vref_error_pg_high_ss, pending). The comparators read VREF against
+At tt and ff, PG high means that VREF is within 13 mV (the hysteresis referred
+to VREF) of its final value at every instant while PG is high, through supply
+dips of any depth and length and through power-offs. At ss, after a dip to
+0.3 V or below or a brief power-off, VREF can be up to 43 mV off while PG is
+high (row vref_error_pg_high_ss, pending). The comparators read VREF against
 fractions of VDD, and the start-up reads VREF against VREFC, so none of them
-can see a reference that a supply event has moved together with its core.
-The start-up therefore releases only after its levels have held without a
-break for a blanking time that follows the core's own recovery, and a supply
-that falls faster than it can track pulls PG low at once.
+can see a reference that a supply event has moved together with its core. The
+start-up therefore releases only after its levels have held without a break
+for a blanking time that follows the core's own recovery, and a supply that
+falls faster than it can track pulls PG low at once.
 
 The three comparators share the ladder. BOD_OK (VDIV against VREF) is the
 brown-out flag. FED_OK (VFED, 42 units from VSS, against VREF) says that VDD
@@ -180,18 +180,18 @@ SU_ACTIVE, so SU_ACTIVE falls once, after the three levels have held for
 
     T_blank = C_TIMER · V_sw / (IU/4)
 
-with V_sw the trigger's rising threshold, about 0.6 of VDD: about 2.4 ms at
-ss and 0 °C, 0.46 ms at tt and 64 µs at ff and 70 °C, twice the core's own
+with V_sw the trigger's rising threshold, about 0.6 of VDD: about 2.4 ms at ss
+and 0 °C, 0.46 ms at tt and 64 µs at ff and 70 °C, twice the core's own
 recovery. At ss the release waits for SETTLED, VREFC's last approach, long
-after T_blank (datasheet section 5 gives PG's rise after a 10 µs ramp at
-each corner). The blanking time follows IU, as the core's recovery after a deep dip follows its own leakage
-(an overshoot of VREFC by the charge that a dip leaves on the leaker's drain,
-about 1 ms to fall under 13 mV at ss). BOD_OK does not clear the timer, so a
-slow ramp through the rising trip is not delayed. Once TIMER reaches VDD the
-stack has no VSD and carries no current. After a deep dip at ss the drawn
-core's VREFC overshoots by up to 100 mV, which also lifts IU and so shortens
-the blanking time, and VREF can still be high at the release (F51); those
-events stay open.
+after T_blank (datasheet section 5 gives PG's rise after a 10 µs ramp at each
+corner). The blanking time follows IU, as the core's recovery after a deep dip
+follows its own leakage (an overshoot of VREFC by the charge that a dip leaves
+on the leaker's drain, about 1 ms to fall under 13 mV at ss). BOD_OK does not
+clear the timer, so a slow ramp through the rising trip is not delayed. Once
+TIMER reaches VDD the stack has no VSD and carries no current. After a deep
+dip at ss the drawn core's VREFC overshoots by up to 100 mV, which also lifts
+IU and so shortens the blanking time, and VREF can still be high at the
+release (F51); those events stay open.
 
 The supply-drop clamp holds the supply's last level on node HOLD (a 0.15 pF
 cap_cmim charged through a diode-connected PMOS of 10 µm by 1 µm, which keeps

@@ -192,6 +192,19 @@ table gives the lowest, at tt) and its hysteresis of 56.3 mV include that
 delay. The comparator's own trip and hysteresis at ss are 0.928 V and
 35.0 mV (ladder and comparator alone, section 8).
 
+PG rises after a 10 µs supply ramp (bench top) once the start-up has
+released: at 0.61 ms at tt, 19.3 ms at ss and 1.08 V and 0.088 ms at ff, in
+the CI run of 283b97a. The tt and ff figures are the bench's release_ms. At ss
+the bench printed 0.0045 ms, where SU_ACTIVE, near half the supply during the
+ramp, crossed it; the 19.3 ms is the time at which SU_ACTIVE falls through
+half the supply in that run's ss waveform, read from the record
+(signoff/pending, top_release_ss). At ss the release waits for SETTLED,
+VREFC's last approach, long after the blanking time, so PG comes well after
+VREF is within 1 % (row startup, 4.5 ms at ss). Mismatch spreads the release:
+0.50 to 0.73 ms over the 30 samples of bench su_mc at tt in the same run; it
+was not sampled at ss. A power sequencer that waits for PG should allow for
+a release later than 20 ms at ss.
+
 6. Supply current
 -----------------
 
