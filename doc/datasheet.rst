@@ -194,16 +194,14 @@ delay. The comparator's own trip and hysteresis at ss are 0.928 V and
 
 PG rises after a 10 µs supply ramp (bench top) once the start-up has
 released: at 0.61 ms at tt, 19.3 ms at ss and 1.08 V and 0.088 ms at ff, in
-the CI run of 283b97a. The tt and ff figures are the bench's release_ms. At ss
-the bench printed 0.0045 ms, where SU_ACTIVE, near half the supply during the
-ramp, crossed it; the 19.3 ms is the time at which SU_ACTIVE falls through
-half the supply in that run's ss waveform, read from the record
-(signoff/pending, top_release_ss). At ss the release waits for SETTLED,
-VREFC's last approach, long after the blanking time, so PG comes well after
-VREF is within 1 % (row startup, 4.5 ms at ss). Mismatch spreads the release:
-0.50 to 0.73 ms over the 30 samples of bench su_mc at tt in the same run; it
-was not sampled at ss. A power sequencer that waits for PG should allow for
-a release later than 20 ms at ss.
+the CI run of 283b97a. The tt and ff figures are the bench's release_ms; the
+ss figure is read from that run's ss waveform, since the bench misreads the
+release there (signoff/pending, top_release_ss). At ss PG comes well after
+VREF is within 1 % (row startup, 4.5 ms), as the release waits for the core's
+last approach (doc/architecture.rst, section 3). Mismatch spreads the
+release: 0.50 to 0.73 ms over the 30 samples of bench su_mc at tt in the same
+run; it was not sampled at ss. A power sequencer that waits for PG should
+allow for a release later than 20 ms at ss.
 
 6. Supply current
 -----------------
